@@ -1,0 +1,48 @@
+# illbeatfilter
+
+CONFIG := signoff/illbeatfilter.toml
+PYTHON := python3
+GENERATED := ip/ibf_caps.spice ip/ibf_trim_dac.spice
+
+.PHONY: all build netlists gmid test filter signoff review cpu clean
+
+all: build test
+
+# Rebuild every generated netlist and check it against the committed one
+build: netlists gmid
+
+netlists:
+	@mkdir -p build/gen
+	$(PYTHON) ip/gen_ibf_caps.py --output build/gen/ibf_caps.spice
+	$(PYTHON) ip/gen_ibf_trim_dac.py --output build/gen/ibf_trim_dac.spice
+	@for file in $(GENERATED); do \
+		cmp -s $$file build/gen/$$(basename $$file) || { echo "make: $$file differs from its generator's output"; exit 1; }; \
+		echo "make: $$file matches its generator"; \
+	done
+
+# Sizing tables from the kit's models
+gmid:
+	$(PYTHON) -m ibf.gmid --out build/gmid --jobs 2
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# The main job: the whole filter at typical, its figures printed
+filter:
+	signoff sim $(CONFIG) filter_ac --corner tt --samples 0
+	signoff sim $(CONFIG) trim --corner tt --samples 0
+	signoff sim $(CONFIG) function --corner tt --samples 0
+
+signoff:
+	signoff run $(CONFIG)
+
+# Runs of the design review table, once, outside CI
+review:
+	$(PYTHON) scripts/review_runs.py
+
+# CPU time of each bench at typical
+cpu:
+	$(PYTHON) scripts/cpu_table.py --output doc/cpu_time.rst
+
+clean:
+	rm -rf build

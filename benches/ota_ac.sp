@@ -1,0 +1,84 @@
+* ota_ac one OTA at the follower operating point
+.include ip/ibf_ota.spice
+.include ip/ibf_bias.spice
+.include ip/ibf_trim_dac.spice
+.include ip/ibf_caps.spice
+
+.param vcm=0.45 iref0=0.7n
+
+* supplies, reference and code 16
+Vdd vdd 0 {vdd}
+Bref 0 iref i = iref0*(temper + 273.15)/300.15
+Vb4 b4s 0 {vdd}
+Vb3 b3s 0 0
+Vb2 b2s 0 0
+Vb1 b1s 0 0
+Vb0 b0s 0 0
+Vpd pds 0 0
+Rb4 b4s b4 1k
+Rb3 b3s b3 1k
+Rb2 b2s b2 1k
+Rb1 b1s b1 1k
+Rb0 b0s b0 1k
+Rpd pds pd 1k
+XDAC iref b4 b3 b2 b1 b0 pd ibias vdd 0 ibf_trim_dac
+XBIAS ibias pd vbp vdd 0 ibf_bias
+
+* OTA under test, input at vcm through 10 kOhm
+Vcmsrc cmsrc 0 {vcm} ac 0
+Rcm cmsrc inp 10k
+XOTA inp inn out vbp vdd 0 ibf_ota
+
+* smallest integrator node: C3 and the output load
+XLOAD out 0 ibf_cap3
+Cload out 0 0.5p
+
+* follower loop, closed at DC by L, opened for AC
+Lloop out inn 1e18
+Cinj inn inj 1
+Vinj inj 0 0 ac 0
+
+* output hold for the gain runs, through 1 F
+Chold out hold 1
+Vhold hold 0 0 ac 0
+
+.control
+op
+let i_pair_pa = 1e12*@m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
+let i_load_pa = 1e12*@m.xota.xm7c.msky130_fd_pr__nfet_01v8_lvt[id]
+let i_load2_pa = 1e12*@m.xota.xm8c.msky130_fd_pr__nfet_01v8_lvt[id]
+let i_shunt_pa = 1e12*@m.xota.xm5c.msky130_fd_pr__nfet_01v8_lvt[id]
+let load_share = i_load_pa/i_pair_pa
+print i_pair_pa i_load_pa i_load2_pa i_shunt_pa load_share
+
+* gm: input driven, output held
+alter Vcmsrc acmag=1
+ac lin 1 1m 1m
+let gm_ns = 1e9*abs(i(Vhold))
+print gm_ns
+
+* g_out: inputs grounded, output driven
+alter Vcmsrc acmag=0
+alter Vhold acmag=1
+ac lin 1 1m 1m
+let gout_ps = 1e12*abs(i(Vhold))
+print gout_ps
+let gain_db = 20*log10(ac1.gm_ns*1e3/gout_ps)
+print gain_db
+
+* loop gain of the follower with the hold removed
+alter Vhold acmag=0
+alter Chold c=1e-21
+alter Vinj acmag=1
+ac dec 40 1 100k
+let loop = -v(out)/v(inn)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac ugf_hz when loop_db=0
+meas ac phase_ugf find loop_deg at=ugf_hz
+meas ac phase_fc find loop_deg at=150
+let pm_deg = 180 + phase_ugf
+let phase_error_fc_deg = -90 - phase_fc
+print pm_deg phase_error_fc_deg
+.endc
+.end

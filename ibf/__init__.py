@@ -1,0 +1,1 @@
+# illbeatfilter design and measurement code

@@ -1,0 +1,354 @@
+# Filter command benches
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ibf import measure, trim
+from ibf.waveform import read_table
+
+TARGET_HZ = 150.0
+VCM = 0.45
+IREF0 = 0.7e-9
+MID_CODE = 16
+TRIM_TEMP = 27.0
+TONE_REF_HZ = 10.0
+TONE_HZ = 150.0
+REPEAT_TOLERANCE = 1e-4
+FILTER_FILES = ("ip/ibf_caps.spice", "ip/ibf_filter.spice")
+
+# Lines of a log that void a run
+LOG_ERRORS = re.compile(r"^\s*(error|fatal)\b|transient op|no convergence|timestep too small|"
+                        r"singular matrix|simulation\(s\) aborted|could not find a valid modelname|"
+                        r"unable to open|undefined parameter", re.I | re.M)
+LOG_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or printed less than the bench needs."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    folder: Path
+    header: Path
+    netlist: Path
+    root: Path
+
+    @classmethod
+    def from_environment(cls):
+        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR",
+                                   "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if key not in os.environ]
+        if missing:
+            raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+        corner = cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                     float(os.environ["SIGNOFF_TEMP"]), Path(os.environ["SIGNOFF_DIR"]),
+                     Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path.cwd())
+        for path in (corner.header, corner.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path}: no such file")
+        corner.folder.mkdir(parents=True, exist_ok=True)
+        return corner
+
+
+def bits(code):
+    if not 0 <= code <= 31:
+        raise ValueError(f"trim code {code} outside 0 to 31")
+    return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+
+
+def stimulus(corner, code, source, pd="0"):
+    """The filter with its bench sources: vin and vcm through 10 kOhm, pins through 1 kOhm."""
+    levels = [f"{corner.vdd * bit:g}" for bit in bits(code)]
+    return f"""
+.param vcm={VCM} iref0={IREF0}
+Vdd vdd 0 {corner.vdd:g}
+{source}
+Rsig sig vin 10k
+Vcmsrc cmsrc 0 {VCM}
+Rcm cmsrc vcm 10k
+Bref 0 iref i = iref0*(temper + 273.15)/300.15
+Vb4 b4s 0 {levels[0]}
+Vb3 b3s 0 {levels[1]}
+Vb2 b2s 0 {levels[2]}
+Vb1 b1s 0 {levels[3]}
+Vb0 b0s 0 {levels[4]}
+Vpd pds 0 {pd}
+Rb4 b4s b4 1k
+Rb3 b3s b3 1k
+Rb2 b2s b2 1k
+Rb1 b1s b1 1k
+Rb0 b0s b0 1k
+Rpd pds pd 1k
+XDUT vin vout vcm iref b4 b3 b2 b1 b0 pd vdd 0 ibf_filter
+Cload vout 0 0.5p
+"""
+
+
+def alter_code(corner, code):
+    return [f"alter vb{bit} dc={corner.vdd * level:g}" for bit, level in zip((4, 3, 2, 1, 0), bits(code))]
+
+
+def write_deck(corner, name, body, control=(), temp=None):
+    """A deck from the corner's header and netlist, with the filter and its bench around it."""
+    header = corner.header.read_text()
+    if temp is not None:
+        header, count = re.subn(r"(?im)^\.temp\s+\S+", f".temp {temp:g}", header)
+        if count != 1:
+            raise BenchError(f"{corner.header}: expected one .temp line, found {count}")
+    header_path = corner.folder / f"{name}.header.spice"
+    header_path.write_text(header)
+    includes = [header_path, corner.netlist] + [corner.root / path for path in FILTER_FILES]
+    deck = [f"* {name} at {corner.name}"] + [f'.include "{path}"' for path in includes] + [body]
+    if control:
+        deck += [".control", "set num_threads=1", *control, ".endc"]
+    deck_path = corner.folder / f"{name}.sp"
+    deck_path.write_text("\n".join(deck + [".end", ""]))
+    return deck_path
+
+
+def check_log(text, source, returncode=0):
+    failures = [line for line in text.splitlines() if LOG_ERRORS.search(line)]
+    if returncode != 0 or failures:
+        raise BenchError(f"{source}: ngspice exit {returncode}: {'; '.join(failures[:5]) or 'no message'}")
+
+
+def run_deck(corner, name, body, control, temp=None):
+    """Run a batch deck and return the values it printed."""
+    deck_path = write_deck(corner, name, body, control, temp)
+    log_path = corner.folder / f"{name}.log"
+    print(f"bench: {name} at {corner.name}" + (f", {temp:g} C" if temp is not None else ""), flush=True)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=corner.folder, stdout=log,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log_path.read_text()
+    check_log(text, log_path, result.returncode)
+    return {key.lower(): float(number) for key, number in LOG_VALUE.findall(text)}
+
+
+class Session:
+    """One ngspice process in pipe mode: one die, driven command by command."""
+
+    def __init__(self, corner, name, body, temp=None):
+        deck_path = write_deck(corner, name, body, temp=temp)
+        self.log_path = corner.folder / f"{name}.log"
+        self.log = open(self.log_path, "w")
+        self.count = 0
+        print(f"bench: {name} session at {corner.name}" + (f", {temp:g} C" if temp is not None else ""),
+              flush=True)
+        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", deck_path.name], cwd=corner.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+    def run(self, *commands):
+        """Send commands and return what ngspice printed for them."""
+        self.count += 1
+        marker = f"endofstep{self.count}"
+        self.process.stdin.write("\n".join(commands + (f"echo {marker}",)) + "\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        else:
+            raise BenchError(f"{self.log_path}: ngspice ended during: {'; '.join(commands)}")
+        text = "".join(lines)
+        check_log(text, self.log_path)
+        return {key.lower(): float(number) for key, number in LOG_VALUE.findall(text)}
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        rest = self.process.stdout.read()
+        self.log.write(rest)
+        self.log.close()
+        if self.process.wait() != 0:
+            raise BenchError(f"{self.log_path}: ngspice exit {self.process.returncode}")
+
+
+def value(values, key, log):
+    if key not in values:
+        raise BenchError(f"{log}: the simulation printed no {key}")
+    return values[key]
+
+
+@dataclass(frozen=True)
+class Trim:
+    code: int
+    fc_hz: float
+    fc_tone_hz: float
+    fc_untrimmed_hz: float
+    cutoffs: dict
+    search: trim.TrimResult
+
+
+def production_trim(corner, temp=TRIM_TEMP):
+    """Closed-loop trim from two tones, each code measured as the search asks for it.
+
+    One ngspice process holds the die: codes change by alter on the bit sources, never by a
+    reset, and the first code is measured again at the end to prove that the draw held.
+    """
+    session = Session(corner, "trim", stimulus(corner, MID_CODE, f"Vsig sig 0 {VCM} ac 1"), temp=temp)
+    session.run("set wr_singlescale", "set wr_vecnames")
+    order = []
+
+    def tone_cutoff(code):
+        order.append(code)
+        # ngspice's lin sweep of 2 points gives 1: take 3 and use the ends
+        values = session.run(*alter_code(corner, code), f"ac lin 3 {TONE_REF_HZ:g} {TONE_HZ:g}",
+                             "let tone = abs(v(vout))", "let tone_ref = tone[0]", "let tone_top = tone[2]",
+                             "print tone_ref tone_top")
+        return measure.fc_from_tone(TONE_REF_HZ, value(values, "tone_ref", session.log_path),
+                                    TONE_HZ, value(values, "tone_top", session.log_path))
+
+    def sweep_cutoff(code):
+        session.run(*alter_code(corner, code), "ac dec 100 1 2k", "let gain = abs(v(vout))",
+                    f"wrdata sweep_{code}.txt gain")
+        table = read_table(corner.folder / f"sweep_{code}.txt", ["gain"])
+        frequency = next(iter(table.values())).real
+        return measure.cutoff_hz(frequency, np.abs(table["gain"]), span=(1.0, 2000.0))
+
+    # Search on measured tones
+    result = trim.search(tone_cutoff, TARGET_HZ)
+    print(f"bench: trim code {result.code} after {result.measurements} tone measurements: "
+          + ", ".join(f"{code}:{fc:.2f}" for code, fc in result.measured.items()), flush=True)
+
+    # Repeat the first code
+    first = order[0]
+    again = tone_cutoff(first)
+    if abs(again / result.measured[first] - 1) > REPEAT_TOLERANCE:
+        raise BenchError(f"code {first} read {result.measured[first]:.4f} Hz first and {again:.4f} Hz last: "
+                         "the die changed during the search")
+
+    # Fine sweeps at the trimmed and the mid code
+    trimmed = sweep_cutoff(result.code)
+    untrimmed = sweep_cutoff(MID_CODE)
+    session.close()
+    return Trim(result.code, trimmed, result.fc_hz, untrimmed, dict(result.measured), result)
+
+
+def fine_cutoff(corner, code, temp, name):
+    control = ["set wr_singlescale", "set wr_vecnames", "ac dec 100 1 2k", "let gain = abs(v(vout))",
+               f"wrdata {name}.txt gain"]
+    run_deck(corner, name, stimulus(corner, code, f"Vsig sig 0 {VCM} ac 1"), control, temp=temp)
+    table = read_table(corner.folder / f"{name}.txt", ["gain"])
+    frequency = next(iter(table.values())).real
+    return measure.cutoff_hz(frequency, np.abs(table["gain"]), span=(1.0, 2000.0))
+
+
+def bench_trim(corner):
+    result = production_trim(corner)
+    error_untrimmed = 100.0 * (result.fc_untrimmed_hz / TARGET_HZ - 1)
+    figures = {"fc_hz": result.fc_hz, "code": result.code, "fc_tone_hz": result.fc_tone_hz,
+               "fc_untrimmed_hz": result.fc_untrimmed_hz, "err_untrimmed_pct": error_untrimmed,
+               "fc_code0_tone_hz": result.cutoffs[0], "fc_code31_tone_hz": result.cutoffs[31]}
+    return figures
+
+
+def bench_tempco(corner):
+    result = production_trim(corner)
+    figures = {"code": result.code, "fc27_hz": result.fc_hz}
+    drift = 0.0
+    for temp in (0.0, 70.0):
+        fc = fine_cutoff(corner, result.code, temp, f"tempco_{temp:g}")
+        figures[f"fc{temp:g}_hz"] = fc
+        drift = max(drift, abs(fc / result.fc_hz - 1) * 100.0)
+    figures["drift_pct"] = drift
+    return figures
+
+
+# Function record: pd released at 1 ms, tones from whole periods after the settling window
+FUNCTION_SIGNAL_MV = 30.0
+FUNCTION_INTERFERER_MV = 3.0
+FUNCTION_RELEASE_S = 1e-3
+FUNCTION_WINDOW = (0.1, 0.3)
+
+
+def bench_function(corner):
+    result = production_trim(corner)
+    source = (f"Vsig1 sig1 0 sin({VCM} {FUNCTION_SIGNAL_MV * 1e-3:g} {TONE_REF_HZ:g})\n"
+              f"Vsig2 sig sig1 sin(0 {FUNCTION_INTERFERER_MV * 1e-3:g} 300)")
+    pd = f"pwl(0 {corner.vdd:g} {FUNCTION_RELEASE_S:g} {corner.vdd:g} {FUNCTION_RELEASE_S + 1e-6:g} 0)"
+    stop = FUNCTION_WINDOW[1]
+    control = ["set wr_singlescale", "set wr_vecnames", f"tran 20u {stop:g} 0 20u",
+               "wrdata function.txt v(vin) v(vout)"]
+    run_deck(corner, "function", stimulus(corner, result.code, source, pd=pd), control)
+    table = read_table(corner.folder / "function.txt", ["v(vin)", "v(vout)"])
+    time = table["time"]
+    start, stop = FUNCTION_WINDOW
+    vin = measure.tone_amplitudes(time, table["v(vin)"], [TONE_REF_HZ, 300.0], start, stop)
+    vout = measure.tone_amplitudes(time, table["v(vout)"], [TONE_REF_HZ, 300.0], start, stop)
+    gain10 = 20 * math.log10(vout[0] / vin[0])
+    gain300 = 20 * math.log10(vout[1] / vin[1])
+    return {"code": result.code, "rejection_db": gain10 - gain300, "gain10_db": gain10, "gain300_db": gain300}
+
+
+# Start-up record: pd released at 1 ms, settled within 1 mV of the level at the end
+STARTUP_RELEASE_S = 1e-3
+STARTUP_STOP_S = 80e-3
+STARTUP_BAND_V = 1e-3
+STARTUP_CASES = {"pd": None, "low": 0.0, "high": "vdd"}
+
+
+def settle_time(time, value, release, band):
+    """Time from release until the record stays within band of its final level."""
+    final = value[-1]
+    outside = np.nonzero(np.abs(value - final) > band)[0]
+    last = time[outside[-1] + 1] if outside.size else time[0]
+    if time[-1] - last < 0.2 * (time[-1] - release):
+        raise BenchError(f"not settled: the output left the {band * 1e3:g} mV band at {last * 1e3:.2f} ms "
+                         f"of a {time[-1] * 1e3:.0f} ms record")
+    return max(0.0, last - release)
+
+
+def bench_startup(corner):
+    pd = f"pwl(0 {corner.vdd:g} {STARTUP_RELEASE_S:g} {corner.vdd:g} {STARTUP_RELEASE_S + 1e-6:g} 0)"
+    figures = {}
+    for case, level in STARTUP_CASES.items():
+        body = stimulus(corner, MID_CODE, f"Vsig sig 0 {VCM}", pd=pd)
+        if level is not None:
+            volts = corner.vdd if level == "vdd" else level
+            body += "\n.ic " + " ".join(f"v(xdut.{node})={volts:g}" for node in ("v1", "v2", "vout")) + "\n"
+        name = f"startup_{case}"
+        control = ["set wr_singlescale", "set wr_vecnames", f"tran 20u {STARTUP_STOP_S:g} 0 20u",
+                   f"wrdata {name}.txt v(vout)"]
+        run_deck(corner, name, body, control)
+        table = read_table(corner.folder / f"{name}.txt", ["v(vout)"])
+        figures[f"settle_{case}_ms"] = 1e3 * settle_time(table["time"], table["v(vout)"].real,
+                                                         STARTUP_RELEASE_S, STARTUP_BAND_V)
+    figures["settle_ms"] = max(figures.values())
+    return figures
+
+
+BENCHES = {"trim": bench_trim, "tempco": bench_tempco, "function": bench_function, "startup": bench_startup}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ibf.bench", description="Filter command benches")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+    try:
+        corner = Corner.from_environment()
+        figures = BENCHES[args.bench](corner)
+    except (BenchError, trim.TrimError, ValueError) as error:
+        print(f"bench: {args.bench} failed: {error}", file=sys.stderr)
+        return 1
+    for key, number in figures.items():
+        print(f"{key} = {number:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

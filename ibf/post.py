@@ -1,0 +1,111 @@
+# Deck post-processing
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ibf import measure
+from ibf.waveform import WaveformError, read_table
+
+AC_SPAN = (0.5, 2000.0)
+NOISE_BAND = (0.5, 150.0)
+THD_F0 = 10.0
+THD_WINDOW = (0.05, 0.25)
+KINK_SHARE = 0.5
+DEVICE_NOISE = re.compile(r"^onoise_total\.(m\.[\w.]*msky130_fd_pr__[np]fet_01v8_lvt)$")
+
+
+def folder():
+    if "SIGNOFF_DIR" not in os.environ:
+        raise WaveformError("SIGNOFF_DIR unset: run the deck through signoff")
+    return Path(os.environ["SIGNOFF_DIR"])
+
+
+def scale(table):
+    return next(iter(table.values())).real
+
+
+def filter_ac(run):
+    table = read_table(run / "filter_ac.txt", ["gain"])
+    frequency, gain = scale(table), np.abs(table["gain"])
+    return {"dc_gain_db": measure.dc_gain_db(frequency, gain, span=AC_SPAN),
+            "peaking_db": measure.peaking_db(frequency, gain, span=AC_SPAN),
+            "fc_hz": measure.cutoff_hz(frequency, gain, span=AC_SPAN)}
+
+
+def thd(run):
+    figures = {}
+    for name, file in (("thd_pct", "thd.txt"), ("thd_3mv_pct", "thd_3mv.txt")):
+        table = read_table(run / file, ["v(vout)"])
+        figures[name] = measure.thd_pct(table["time"], table["v(vout)"], THD_F0, THD_WINDOW[0],
+                                        t_stop=THD_WINDOW[1])
+    figures["thd_ratio"] = figures["thd_pct"] / figures["thd_3mv_pct"]
+    return figures
+
+
+def noise(run):
+    table = read_table(run / "noise.txt", ["onoise_spectrum"])
+    frequency, density = scale(table), np.abs(table["onoise_spectrum"])
+    rms = measure.rms_noise(frequency, density, *NOISE_BAND)
+    return {"vn_uvrms": rms * 1e6, "vn_1hz_nv": float(np.interp(1.0, frequency, density)) * 1e9,
+            "vn_100hz_nv": float(np.interp(100.0, frequency, density)) * 1e9}
+
+
+def noise_contributions(run, count=6):
+    """The largest integrated contributions that the deck printed from the noise2 plot."""
+    path = run / "noise_contributions.txt"
+    rows = []
+    for line in path.read_text().splitlines():
+        name, equals, number = line.partition("=")
+        device = DEVICE_NOISE.match(name.strip())
+        if equals and device:
+            rows.append((float(number.split()[0]), device.group(1)))
+    if not rows:
+        raise WaveformError(f"{path}: no noise contributions")
+    rows.sort(reverse=True)
+    return rows[:count]
+
+
+def ota_dc(run):
+    table = read_table(run / "ota_dc.txt", ["iout"])
+    vd, current = scale(table), table["iout"].real
+    slope = np.gradient(current, vd)
+    centre = int(np.argmin(np.abs(vd)))
+    gm = slope[centre]
+    if not gm > 0:
+        raise WaveformError(f"{run / 'ota_dc.txt'}: no positive transconductance at vd = 0")
+    low = np.nonzero(slope[:centre] < KINK_SHARE * gm)[0]
+    high = np.nonzero(slope[centre:] < KINK_SHARE * gm)[0]
+    if low.size == 0 or high.size == 0:
+        raise WaveformError(f"{run / 'ota_dc.txt'}: the sweep does not reach the kink on both sides")
+    kink = min(-vd[low[-1]], vd[centre + high[0]])
+    return {"gm_ns": gm * 1e9, "vlin_mv": kink * 1e3, "iout_max_na": float(np.max(np.abs(current))) * 1e9}
+
+
+POSTS = {"filter_ac": filter_ac, "thd": thd, "noise": noise, "ota_dc": ota_dc}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ibf.post", description="Deck post-processing")
+    parser.add_argument("bench", choices=sorted(POSTS))
+    args = parser.parse_args(argv)
+    try:
+        run = folder()
+        figures = POSTS[args.bench](run)
+        if args.bench == "noise":
+            for value, name in noise_contributions(run):
+                print(f"noise contribution: {name} {value * 1e6:.2f} uVrms")
+    except (WaveformError, ValueError, OSError) as error:
+        print(f"post: {args.bench} failed: {error}", file=sys.stderr)
+        return 1
+    for key, number in figures.items():
+        print(f"{key} = {number:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

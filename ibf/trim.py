@@ -1,0 +1,90 @@
+# Production trim search
+
+import math
+from dataclasses import dataclass
+
+
+class TrimError(ValueError):
+    """A trim search that cannot proceed on what it measured."""
+
+
+class TrimOutOfRange(TrimError):
+    """The target cutoff lies outside what the lowest and highest codes measure."""
+
+
+@dataclass(frozen=True)
+class TrimResult:
+    """The chosen code, its measured cutoff, and every code measured on the way."""
+
+    code: int
+    fc_hz: float
+    measured: dict
+
+    @property
+    def measurements(self):
+        return len(self.measured)
+
+
+def search(measure, target_hz, codes=range(32)):
+    """Find the code whose measured cutoff lies nearest target_hz, closed loop.
+
+    `measure(code)` returns the cutoff in Hz measured at that code. The search measures the
+    lowest and highest codes, raises TrimOutOfRange when the target lies outside them, takes
+    the direction (cutoff rising or falling with code) from those two, bisects on measured
+    cutoffs, then measures the codes either side of the final bracket and keeps the nearest
+    (the lower code on a tie). Each code is measured once; no code is computed from a
+    nominal step.
+    """
+    target = float(target_hz)
+    if not (math.isfinite(target) and target > 0):
+        raise ValueError(f"target must be a positive frequency, not {target_hz}")
+
+    # Order the codes
+    codes = list(codes)
+    if any(int(code) != code for code in codes):
+        raise ValueError(f"codes must be integers: {codes}")
+    codes = sorted({int(code) for code in codes})
+    if len(codes) < 2:
+        raise ValueError(f"a trim needs at least two codes, not {codes}")
+
+    # Measure each code once
+    measured = {}
+
+    def cutoff(index):
+        code = codes[index]
+        if code not in measured:
+            value = float(measure(code))
+            if not (math.isfinite(value) and value > 0):
+                raise TrimError(f"code {code} measured a cutoff of {value} Hz")
+            measured[code] = value
+        return measured[code]
+
+    # Measure both ends
+    low, high = 0, len(codes) - 1
+    cutoff_low, cutoff_high = cutoff(low), cutoff(high)
+    if cutoff_low == cutoff_high:
+        raise TrimError(
+            f"codes {codes[low]} and {codes[high]} both measure {cutoff_low:.6g} Hz: "
+            "the trim does not act")
+    if not min(cutoff_low, cutoff_high) <= target <= max(cutoff_low, cutoff_high):
+        raise TrimOutOfRange(
+            f"target {target:.6g} Hz lies outside the trim range: code {codes[low]} measures "
+            f"{cutoff_low:.6g} Hz and code {codes[high]} measures {cutoff_high:.6g} Hz")
+
+    # Take the direction from the ends
+    direction = 1.0 if cutoff_high > cutoff_low else -1.0
+
+    # Bisect on measured cutoffs
+    while high - low > 1:
+        middle = (low + high) // 2
+        if direction * (cutoff(middle) - target) <= 0:
+            low = middle
+        else:
+            high = middle
+
+    # Compare the bracket and its neighbours
+    # A step that is not monotonic (a major carry under mismatch) can put the nearest code
+    # just outside the bracket.
+    candidates = [index for index in (low - 1, low, high, high + 1) if 0 <= index < len(codes)]
+    best = min(candidates, key=lambda index: (abs(cutoff(index) - target), codes[index]))
+    return TrimResult(code=codes[best], fc_hz=measured[codes[best]], measured=dict(measured))

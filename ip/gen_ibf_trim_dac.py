@@ -1,0 +1,186 @@
+#!/usr/bin/env python3
+"""Trim DAC netlist generator"""
+
+import argparse
+import pathlib
+
+NFET = "sky130_fd_pr__nfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8_lvt"
+
+# Diffusion length of a single-finger device, um
+DIFFUSION = 0.29
+
+BITS = 5
+REFERENCE_UNITS = 62
+FIXED_UNITS = 46
+
+
+def mosfet(name, drain, gate, source, body, model, width, length):
+    area = round(width * DIFFUSION, 4)
+    perimeter = round(2 * (width + DIFFUSION), 4)
+    return (f"{name} {drain} {gate} {source} {body} {model} w={width:g} l={length:g} "
+            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
+
+
+def half_unit():
+    lines = [
+        "* Half unit: NMOS self-cascode",
+        "* Two halves in parallel make a unit, because parallel copies add exactly in any model.",
+        "* Two units in series carry 0.54 to 0.55 of a unit in the kit's models, not 0.5.",
+        ".subckt ibf_trim_dac_half d g vss",
+        "",
+        "* bottom stack",
+        "* 6 x (0.5/20), 60 um2: matching; W/L = 1/240 holds the unit diode at VGS = 0.17 V (5.7 UT) at ff_hot",
+    ]
+    nodes = ["vss"] + [f"n{k}" for k in range(1, 6)] + ["x"]
+    for k in range(6):
+        lines.append(mosfet(f"XB{k + 1}", nodes[k + 1], "g", nodes[k], "vss", NFET, 0.5, 20))
+    lines += [
+        "",
+        "* top device",
+        "* 1.5/20 is 18 times the bottom's W/L, so x sits near 3 UT and the drain barely moves the current",
+        mosfet("XT", "d", "g", "x", "vss", NFET, 1.5, 20),
+        "",
+        ".ends ibf_trim_dac_half",
+    ]
+    return lines
+
+
+def unit():
+    return [
+        "* Unit: two halves in parallel",
+        ".subckt ibf_trim_dac_unit d g vss",
+        "XH1 d g vss ibf_trim_dac_half",
+        "XH2 d g vss ibf_trim_dac_half",
+        ".ends ibf_trim_dac_unit",
+    ]
+
+
+# Logic device length: an off pfet_01v8_lvt of 0.42/2 leaks 0.3 nA at ff_hot, of 0.42/20 15 pA
+LOGIC_LENGTH = 20
+
+
+def inverter(name, out, inp):
+    return [
+        mosfet(f"X{name}P", out, inp, "vdd", "vdd", PFET, 0.42, LOGIC_LENGTH),
+        mosfet(f"X{name}N", out, inp, "vss", "vss", NFET, 0.42, LOGIC_LENGTH),
+    ]
+
+
+def nor2(name, out, in_a, in_b):
+    return [
+        mosfet(f"X{name}PA", f"{name.lower()}_p", in_a, "vdd", "vdd", PFET, 0.42, LOGIC_LENGTH),
+        mosfet(f"X{name}PB", out, in_b, f"{name.lower()}_p", "vdd", PFET, 0.42, LOGIC_LENGTH),
+        mosfet(f"X{name}NA", out, in_a, "vss", "vss", NFET, 0.42, LOGIC_LENGTH),
+        mosfet(f"X{name}NB", out, in_b, "vss", "vss", NFET, 0.42, LOGIC_LENGTH),
+    ]
+
+
+def nand2(name, out, in_a, in_b):
+    return [
+        mosfet(f"X{name}PA", out, in_a, "vdd", "vdd", PFET, 0.42, LOGIC_LENGTH),
+        mosfet(f"X{name}PB", out, in_b, "vdd", "vdd", PFET, 0.42, LOGIC_LENGTH),
+        mosfet(f"X{name}NA", out, in_a, f"{name.lower()}_n", "vss", NFET, 0.42, LOGIC_LENGTH),
+        mosfet(f"X{name}NB", f"{name.lower()}_n", in_b, "vss", "vss", NFET, 0.42, LOGIC_LENGTH),
+    ]
+
+
+def dac():
+    ports = "iref " + " ".join(f"b{k}" for k in reversed(range(BITS))) + " pd iout vdd vss"
+    lines = [
+        "* Trim DAC: I(iout) = I(iref) * (46.5 + code) / 62",
+        "* Every branch always conducts; NMOS switch pairs steer it to iout or to the dump diode.",
+        "* In pd the unit gates sit at vss and every branch is steered to the dump diode, so that no",
+        "* branch node floats: a floating node made the pd operating point fail at ss_cold.",
+        f".subckt ibf_trim_dac {ports}",
+        "",
+        "* pd inverter",
+        "* every logic device is 0.42/20: an off lvt PMOS of L = 2 leaks 0.3 nA at ff_hot, of L = 20 15 pA",
+    ]
+    lines += inverter("PDINV", "pdb", "pd")
+
+    # Type out the switch gates of each bit
+    for k in range(BITS):
+        lines += [
+            "",
+            f"* bit {k} switch gates: on{k} = b{k} and not pd, off{k} = not b{k} or pd",
+        ]
+        lines += inverter(f"BINV{k}", f"bb{k}", f"b{k}")
+        lines += nor2(f"ON{k}", f"on{k}", f"bb{k}", "pd")
+        lines += nand2(f"OFF{k}", f"off{k}", f"b{k}", "pdb")
+
+    lines += [
+        "",
+        "* unit gate pass switch, open in pd",
+        "* it carries no DC current, so its size only sets how fast the unit gates follow",
+        mosfet("XPASS", "iref", "pdb", "gate", "vss", NFET, 0.42, 2),
+        "",
+        "* unit gate pull-down in pd",
+        "* 2 x (0.42/20): off at VGS = 0 it leaks < 1 pA from the reference at ff_hot (< 0.1 % of Iref)",
+        mosfet("XPULL1", "pull", "pd", "vss", "vss", NFET, 0.42, 20),
+        mosfet("XPULL2", "gate", "pd", "pull", "vss", NFET, 0.42, 20),
+        "",
+        f"* reference diode, {REFERENCE_UNITS} units on iref",
+        "* separate instances, so that every unit draws its own mismatch",
+    ]
+    lines += [f"XREF{k + 1} iref iref vss ibf_trim_dac_unit" for k in range(REFERENCE_UNITS)]
+
+    for k in range(BITS):
+        lines += ["", f"* bit {k} branch, {2 ** k} unit{'s' if k else ''}"]
+        lines += [f"XU{k}_{j + 1} br{k} gate vss ibf_trim_dac_unit" for j in range(2 ** k)]
+        if k == 0:
+            lines += [
+                "* steering pair, 0.42/2: off at VGS < -0.5 V; the smallest junctions, since their leakage",
+                "* (0.15 pA a branch at ff_hot) is the DNL there",
+            ]
+        else:
+            lines.append("* steering pair")
+        lines += [
+            mosfet(f"XSON{k}", "iout", f"on{k}", f"br{k}", "vss", NFET, 0.42, 2),
+            mosfet(f"XSOFF{k}", "dump", f"off{k}", f"br{k}", "vss", NFET, 0.42, 2),
+        ]
+
+    lines += ["", f"* fixed branch, {FIXED_UNITS} units and a half unit"]
+    lines += [f"XF{j + 1} brf gate vss ibf_trim_dac_unit" for j in range(FIXED_UNITS)]
+    lines += [
+        "XFH brf gate vss ibf_trim_dac_half",
+        "* steering pair, the same devices as a bit's: to iout, and to the dump diode in pd",
+        mosfet("XSF", "iout", "pdb", "brf", "vss", NFET, 0.42, 2),
+        mosfet("XSFD", "dump", "pd", "brf", "vss", NFET, 0.42, 2),
+        "",
+        "* dump diode, a copy of the ibf_bias master composite",
+        "* its level sits near iout's, so a branch's drain barely moves when it is steered",
+        mosfet("XDB1", "dump1", "dump", "vdd", "vdd", PFET, 5, 20),
+        mosfet("XDB2", "dump2", "dump", "dump1", "vdd", PFET, 5, 20),
+        mosfet("XDB3", "dump3", "dump", "dump2", "vdd", PFET, 5, 20),
+        mosfet("XDB4", "dump4", "dump", "dump3", "vdd", PFET, 5, 20),
+        mosfet("XDC", "dump", "dump", "dump4", "vdd", PFET, 6, 1),
+        "",
+        ".ends ibf_trim_dac",
+    ]
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--output", type=pathlib.Path,
+                        default=pathlib.Path(__file__).with_name("ibf_trim_dac.spice"))
+    arguments = parser.parse_args()
+
+    # Assemble the file
+    lines = [
+        "* Trim DAC",
+        "* Generated by ip/gen_ibf_trim_dac.py: edit the generator and run it again.",
+        "",
+    ]
+    lines += half_unit() + [""] + unit() + [""] + dac()
+    text = "\n".join(lines) + "\n"
+
+    # Write it
+    arguments.output.write_text(text)
+    devices = sum(1 for line in lines if line.startswith("X") and " sky130_fd_pr__" in line)
+    print(f"wrote {arguments.output} ({len(lines)} lines, {devices} MOSFET lines)")
+
+
+if __name__ == "__main__":
+    main()

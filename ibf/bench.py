@@ -269,7 +269,7 @@ def bench_tempco(corner):
     return figures
 
 
-# Function record: pd released at 1 ms, tones from whole periods after the settling window
+# Function record: power-on start, pd released at 1 ms, tones from whole periods after settling
 FUNCTION_SIGNAL_MV = 30.0
 FUNCTION_INTERFERER_MV = 3.0
 FUNCTION_RELEASE_S = 1e-3
@@ -280,11 +280,12 @@ def bench_function(corner):
     result = production_trim(corner)
     source = (f"Vsig1 sig1 0 sin({VCM} {FUNCTION_SIGNAL_MV * 1e-3:g} {TONE_REF_HZ:g})\n"
               f"Vsig2 sig sig1 sin(0 {FUNCTION_INTERFERER_MV * 1e-3:g} 300)")
-    pd = f"pwl(0 {corner.vdd:g} {FUNCTION_RELEASE_S:g} {corner.vdd:g} {FUNCTION_RELEASE_S + 1e-6:g} 0)"
+    pd = pd_pulse(corner, 0, FUNCTION_RELEASE_S)
     stop = FUNCTION_WINDOW[1]
-    control = ["set wr_singlescale", "set wr_vecnames", f"tran 20u {stop:g} 0 20u",
+    control = ["set wr_singlescale", "set wr_vecnames", f"tran 20u {stop:g} 0 20u uic",
                "wrdata function.txt v(vin) v(vout)"]
-    run_deck(corner, "function", stimulus(corner, result.code, source, pd=pd), control)
+    body = stimulus(corner, result.code, source, pd=pd) + power_on(0.0)
+    run_deck(corner, "function", body, control)
     table = read_table(corner.folder / "function.txt", ["v(vin)", "v(vout)"])
     time = table["time"]
     start, stop = FUNCTION_WINDOW
@@ -295,11 +296,22 @@ def bench_function(corner):
     return {"code": result.code, "rejection_db": gain10 - gain300, "gain10_db": gain10, "gain300_db": gain300}
 
 
-# Start-up record: pd released at 1 ms, settled within 1 mV of the level at the end
-STARTUP_RELEASE_S = 1e-3
+# Start-up records: settled within 1 mV of the level at the end of the record
 STARTUP_STOP_S = 80e-3
 STARTUP_BAND_V = 1e-3
-STARTUP_CASES = {"pd": None, "low": 0.0, "high": "vdd"}
+STARTUP_PD_S = (1e-4, 10e-3)
+POWER_ON_RELEASE_S = 1e-3
+
+
+def pd_pulse(corner, start, stop):
+    if start == 0:
+        return f"pwl(0 {corner.vdd:g} {stop:g} {corner.vdd:g} {stop + 1e-6:g} 0)"
+    return f"pwl(0 0 {start:g} 0 {start + 1e-6:g} {corner.vdd:g} {stop:g} {corner.vdd:g} {stop + 1e-6:g} 0)"
+
+
+def power_on(volts):
+    """Initial conditions of a power-on start: V1 to V3 at volts, every other node at 0 V."""
+    return "\n.ic " + " ".join(f"v(xdut.{node})={volts:g}" for node in ("v1", "v2", "vout")) + "\n"
 
 
 def settle_time(time, value, release, band):
@@ -314,20 +326,25 @@ def settle_time(time, value, release, band):
 
 
 def bench_startup(corner):
-    pd = f"pwl(0 {corner.vdd:g} {STARTUP_RELEASE_S:g} {corner.vdd:g} {STARTUP_RELEASE_S + 1e-6:g} 0)"
+    """Release of pd after 10 ms in power-down, and power-on starts with V1 to V3 at 0 and at vdd.
+
+    The power-down operating point itself does not converge at ss_cold with gmin = 1e-15 (its
+    nodes are held only by leakage), so the power-down state is reached by a transient instead.
+    """
     figures = {}
-    for case, level in STARTUP_CASES.items():
-        body = stimulus(corner, MID_CODE, f"Vsig sig 0 {VCM}", pd=pd)
-        if level is not None:
-            volts = corner.vdd if level == "vdd" else level
-            body += "\n.ic " + " ".join(f"v(xdut.{node})={volts:g}" for node in ("v1", "v2", "vout")) + "\n"
+    cases = {"pd": (pd_pulse(corner, *STARTUP_PD_S), "", STARTUP_PD_S[1], ""),
+             "low": (pd_pulse(corner, 0, POWER_ON_RELEASE_S), power_on(0.0), POWER_ON_RELEASE_S, "uic"),
+             "high": (pd_pulse(corner, 0, POWER_ON_RELEASE_S), power_on(corner.vdd), POWER_ON_RELEASE_S,
+                      "uic")}
+    for case, (pd, initial, release, mode) in cases.items():
+        body = stimulus(corner, MID_CODE, f"Vsig sig 0 {VCM}", pd=pd) + initial
         name = f"startup_{case}"
-        control = ["set wr_singlescale", "set wr_vecnames", f"tran 20u {STARTUP_STOP_S:g} 0 20u",
+        control = ["set wr_singlescale", "set wr_vecnames", f"tran 20u {STARTUP_STOP_S:g} 0 20u {mode}".strip(),
                    f"wrdata {name}.txt v(vout)"]
         run_deck(corner, name, body, control)
         table = read_table(corner.folder / f"{name}.txt", ["v(vout)"])
-        figures[f"settle_{case}_ms"] = 1e3 * settle_time(table["time"], table["v(vout)"].real,
-                                                         STARTUP_RELEASE_S, STARTUP_BAND_V)
+        figures[f"settle_{case}_ms"] = 1e3 * settle_time(table["time"], table["v(vout)"].real, release,
+                                                         STARTUP_BAND_V)
     figures["settle_ms"] = max(figures.values())
     return figures
 

@@ -40,6 +40,26 @@ set wr_vecnames
 op
 let offset_mv = 1000*(v(vout) - v(vcm))
 print offset_mv
+
+* headroom of the composites in OTA D and the bias, against 5 UT
+let vsg_master_mv = 1000*(v(vdd) - v(xdut.vbp))
+let vsg_fold_mv = 1000*(v(vdd) - v(xdut.xd.fold))
+let vgs_load_mv = 1000*v(xdut.xd.d1)
+let vgs_ref_mv = 1000*v(iref)
+let vsd_tail_mv = 1000*(v(vdd) - v(xdut.xd.tail))
+let vsd_pair_mv = 1000*(v(xdut.xd.tail) - v(xdut.xd.d1))
+let vds_sink_mv = 1000*v(xdut.xd.d1)
+let vds_out_mv = 1000*min(v(vout), v(vdd) - v(vout))
+let headroom = vector(7)
+let headroom[0] = vsg_master_mv
+let headroom[1] = vsg_fold_mv
+let headroom[2] = vgs_load_mv
+let headroom[3] = vgs_ref_mv
+let headroom[4] = vsd_tail_mv
+let headroom[5] = vsd_pair_mv
+let headroom[6] = vds_out_mv
+let headroom_min_mv = vecmin(headroom)
+print vsg_master_mv vsg_fold_mv vgs_load_mv vgs_ref_mv vsd_tail_mv vsd_pair_mv vds_out_mv headroom_min_mv
 ac dec 100 0.5 2k
 let gain = abs(v(vout))
 wrdata filter_ac.txt gain

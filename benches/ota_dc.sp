@@ -32,7 +32,7 @@ XOTA inp cm out vbp vdd 0 ibf_ota
 .control
 set wr_singlescale
 set wr_vecnames
-dc Vdiff -80m 80m 1m
+dc Vdiff -80m 80m 2m
 let iout = i(Vhold)
 wrdata ota_dc.txt iout
 .endc

@@ -22,7 +22,10 @@ TRIM_TEMP = 27.0
 TONE_REF_HZ = 10.0
 TONE_HZ = 150.0
 REPEAT_TOLERANCE = 1e-4
-FILTER_FILES = ("ip/ibf_caps.spice", "ip/ibf_filter.spice")
+SWEEP_SPAN = (1.0, 2000.0)
+CAPS_FILE = "ip/ibf_caps.spice"
+FILTER_FILE = "ip/ibf_filter.spice"
+TRAN_STEP = 20e-6
 
 # Lines of a log that void a run
 LOG_ERRORS = re.compile(r"^\s*(error|fatal)\b|transient op|no convergence|timestep too small|"
@@ -44,17 +47,20 @@ class Corner:
     header: Path
     netlist: Path
     root: Path
+    filter_file: Path
+    step: float
 
     @classmethod
-    def from_environment(cls):
+    def from_environment(cls, filter_file=FILTER_FILE, step=TRAN_STEP):
         missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR",
                                    "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if key not in os.environ]
         if missing:
             raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
         corner = cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
                      float(os.environ["SIGNOFF_TEMP"]), Path(os.environ["SIGNOFF_DIR"]),
-                     Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path.cwd())
-        for path in (corner.header, corner.netlist):
+                     Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path.cwd(),
+                     Path.cwd() / filter_file, step)
+        for path in (corner.header, corner.netlist, corner.filter_file):
             if not path.is_file():
                 raise BenchError(f"{path}: no such file")
         corner.folder.mkdir(parents=True, exist_ok=True)
@@ -108,7 +114,7 @@ def write_deck(corner, name, body, control=(), temp=None):
             raise BenchError(f"{corner.header}: expected one .temp line, found {count}")
     header_path = corner.folder / f"{name}.header.spice"
     header_path.write_text(header)
-    includes = [header_path, corner.netlist] + [corner.root / path for path in FILTER_FILES]
+    includes = [header_path, corner.netlist, corner.root / CAPS_FILE, corner.filter_file]
     deck = [f"* {name} at {corner.name}"] + [f'.include "{path}"' for path in includes] + [body]
     if control:
         deck += [".control", "set num_threads=1", *control, ".endc"]
@@ -190,8 +196,17 @@ class Trim:
     fc_hz: float
     fc_tone_hz: float
     fc_untrimmed_hz: float
-    cutoffs: dict
     search: trim.TrimResult
+
+
+def sweep_commands(name):
+    return ["ac dec 100 1 2k", "let gain = abs(v(vout))", f"wrdata {name}.txt gain"]
+
+
+def sweep_cutoff_hz(path):
+    table = read_table(path, ["gain"])
+    frequency = next(iter(table.values())).real
+    return measure.cutoff_hz(frequency, np.abs(table["gain"]), span=SWEEP_SPAN)
 
 
 def production_trim(corner, temp=TRIM_TEMP):
@@ -214,11 +229,8 @@ def production_trim(corner, temp=TRIM_TEMP):
                                     TONE_HZ, value(values, "tone_top", session.log_path))
 
     def sweep_cutoff(code):
-        session.run(*alter_code(corner, code), "ac dec 100 1 2k", "let gain = abs(v(vout))",
-                    f"wrdata sweep_{code}.txt gain")
-        table = read_table(corner.folder / f"sweep_{code}.txt", ["gain"])
-        frequency = next(iter(table.values())).real
-        return measure.cutoff_hz(frequency, np.abs(table["gain"]), span=(1.0, 2000.0))
+        session.run(*alter_code(corner, code), *sweep_commands(f"sweep_{code}"))
+        return sweep_cutoff_hz(corner.folder / f"sweep_{code}.txt")
 
     # Search on measured tones
     result = trim.search(tone_cutoff, TARGET_HZ)
@@ -236,16 +248,13 @@ def production_trim(corner, temp=TRIM_TEMP):
     trimmed = sweep_cutoff(result.code)
     untrimmed = sweep_cutoff(MID_CODE)
     session.close()
-    return Trim(result.code, trimmed, result.fc_hz, untrimmed, dict(result.measured), result)
+    return Trim(result.code, trimmed, result.fc_hz, untrimmed, result)
 
 
 def fine_cutoff(corner, code, temp, name):
-    control = ["set wr_singlescale", "set wr_vecnames", "ac dec 100 1 2k", "let gain = abs(v(vout))",
-               f"wrdata {name}.txt gain"]
+    control = ["set wr_singlescale", "set wr_vecnames", *sweep_commands(name)]
     run_deck(corner, name, stimulus(corner, code, f"Vsig sig 0 {VCM} ac 1"), control, temp=temp)
-    table = read_table(corner.folder / f"{name}.txt", ["gain"])
-    frequency = next(iter(table.values())).real
-    return measure.cutoff_hz(frequency, np.abs(table["gain"]), span=(1.0, 2000.0))
+    return sweep_cutoff_hz(corner.folder / f"{name}.txt")
 
 
 def bench_trim(corner):
@@ -253,7 +262,7 @@ def bench_trim(corner):
     error_untrimmed = 100.0 * (result.fc_untrimmed_hz / TARGET_HZ - 1)
     figures = {"fc_hz": result.fc_hz, "code": result.code, "fc_tone_hz": result.fc_tone_hz,
                "fc_untrimmed_hz": result.fc_untrimmed_hz, "err_untrimmed_pct": error_untrimmed,
-               "fc_code0_tone_hz": result.cutoffs[0], "fc_code31_tone_hz": result.cutoffs[31]}
+               "fc_code0_tone_hz": result.search.measured[0], "fc_code31_tone_hz": result.search.measured[31]}
     return figures
 
 
@@ -282,7 +291,7 @@ def bench_function(corner):
               f"Vsig2 sig sig1 sin(0 {FUNCTION_INTERFERER_MV * 1e-3:g} 300)")
     pd = pd_pulse(corner, 0, FUNCTION_RELEASE_S)
     stop = FUNCTION_WINDOW[1]
-    control = ["set wr_singlescale", "set wr_vecnames", f"tran 20u {stop:g} 0 20u uic",
+    control = ["set wr_singlescale", "set wr_vecnames", f"tran {corner.step:g} {stop:g} 0 {corner.step:g} uic",
                "wrdata function.txt v(vin) v(vout)"]
     body = stimulus(corner, result.code, source, pd=pd) + power_on(0.0)
     run_deck(corner, "function", body, control)
@@ -339,7 +348,8 @@ def bench_startup(corner):
     for case, (pd, initial, release, mode) in cases.items():
         body = stimulus(corner, MID_CODE, f"Vsig sig 0 {VCM}", pd=pd) + initial
         name = f"startup_{case}"
-        control = ["set wr_singlescale", "set wr_vecnames", f"tran 20u {STARTUP_STOP_S:g} 0 20u {mode}".strip(),
+        control = ["set wr_singlescale", "set wr_vecnames",
+                   f"tran {corner.step:g} {STARTUP_STOP_S:g} 0 {corner.step:g} {mode}".strip(),
                    f"wrdata {name}.txt v(vout)"]
         run_deck(corner, name, body, control)
         table = read_table(corner.folder / f"{name}.txt", ["v(vout)"])
@@ -355,9 +365,11 @@ BENCHES = {"trim": bench_trim, "tempco": bench_tempco, "function": bench_functio
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ibf.bench", description="Filter command benches")
     parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--filter", default=FILTER_FILE, help="top-level netlist (a variant for a review run)")
+    parser.add_argument("--step", type=float, default=TRAN_STEP, help="transient step and tmax, s")
     args = parser.parse_args(argv)
     try:
-        corner = Corner.from_environment()
+        corner = Corner.from_environment(args.filter, args.step)
         figures = BENCHES[args.bench](corner)
     except (BenchError, trim.TrimError, ValueError) as error:
         print(f"bench: {args.bench} failed: {error}", file=sys.stderr)

@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan of the filter was reviewed before any circuit existed, by reading and hand calculation,
+in three passes: ordinary operation (R1), limits, errors and mode changes (R2), and budgets (R3).
+A second reading of the plan and the specification added the cases M1 and M2. Every finding
+below changed the plan or the circuit; no limit of the specification was eased.
+
+Severity: high means that a binding row fails or reads wrong; medium means that a budget or a
+stretch row fails, or that a row fails only at a crossing.
+
+The results name their run. Runs marked *review* are made by ``make review``
+(scripts/review_runs.py), which writes them to doc/review_runs.rst; runs marked *sign-off* are
+rows of ``signoff run`` in CI; every figure here is from schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 30 31
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result
+   * - R1.1
+     - ota_ac read with a bench L/C loop: Rout = A0/gm puts the OTA pole near 0.1 Hz, so the loop
+       reads 35 to 44 dB, and BSIM4's default gmin of 1 pS on the output drains pulls a 61.5 dB OTA
+       to 59.9 dB.
+     - high
+     - gain_db = gm/g_out from two AC runs at 1 mHz at the follower's operating point, output held
+       through 1 F for gm and driven for g_out; the L = 1e18 H loop serves pm_deg and ugf_hz only;
+       gmin = 1e-15.
+     - *review*: ota_ac on a stand-in (9.4 nS into 100 GOhm) must read 59.46 dB within 0.1 dB;
+       ota_ac at gmin 1e-15 and 1e-18 must agree within 0.1 dB.
+   * - R1.2
+     - Transient figures below ngspice's default tolerances: 0.15 mV of harmonics and a 0.19 mV
+       interferer at vout against reltol V + vntol of about 0.4 mV.
+     - high
+     - One options line at the circuit's scale for every bench; transient decks with a fixed
+       20 us step and tmax; THD and tones from FFTs over whole periods after the settling window.
+     - *review*: thd and function with tolerances and step cut by 10 must move less than 5 %;
+       THD at 3 mV must fall more than 10 times below THD at 30 mV.
+   * - R1.3
+     - In power-down V1 to V3 float towards a rail, and after release V2 slews 0.8 V at
+       (1 - m/2) It / 2C, about 46 ms against the 50 ms row.
+     - medium
+     - Three pd-gated nfet_01v8_lvt clamps (0.42/8) hold V1 to V3 at vcm in power-down; function
+       and thd take their windows after settling.
+     - *sign-off*: startup at every corner, from release after 10 ms in power-down and from
+       power-on with V1 to V3 at 0 and at vdd. *review*: startup with the clamps disabled.
+   * - R2.1
+     - The trim range is spent under PMOS mismatch: a shared 10 um2 master mismatches about 9 %,
+       and uncentred poles lift fc by 8.6 %.
+     - high
+     - Bias master 400 um2 (the tail composite); DAC reference of 62 units; nominal centred so
+       that tt trims to code 14 or 15.
+     - *sign-off*: fc_trimmed_mc, 20 samples at each corner, prints the code. The 300-sample
+       histograms at ss_cold and ff_hot are not run yet (listed in signoff/pending).
+   * - R2.2
+     - Gate-switched DAC branches leak at ff_hot (an off unit at VGS = 0 still carries 5 to 60 %
+       of its 11 pA), so code 0 reads high and the steps shrink.
+     - high
+     - Current steering: every branch always conducts, and an NMOS pair sends it to iout or to a
+       dump diode at iout's level.
+     - dac bench at every corner in CI; *review*: dac at ff, 27 C, 1.3 V and at ff, 70 C,
+       1.1 V; function at ff_hot (*sign-off*).
+   * - R2.3
+     - lvt devices at sub-nA sit near VGS = 0.1 V at ff_hot: diodes leave saturation, m drifts,
+       and a VGS = 0 mirror still passes 10 to 40 % of It in power-down.
+     - medium
+     - Long narrow composites (W/L = 1/40 to 1/240) keep every composite diode at or above
+       0.15 V and every saturated composite above 5 UT at ff_hot; pd opens stacked switches.
+     - filter_ac prints the composite headroom (headroom_min_mv) at every corner: 187 mV at
+       ff_hot against 148 mV (5 UT). *review*: the device listing of ibf.oplist at ff_hot and
+       ss_cold.
+   * - R2.5
+     - A trim search that trusts the nominal LSB or clamps silently lands 1 to 2 LSB off near the
+       ends of the range.
+     - medium
+     - Closed-loop search: measure the lowest and highest codes, report out of range plainly,
+       bisect on measured cutoffs, compare the neighbours.
+     - pytest tests/test_trim.py: +20 % and -20 % offsets return the brute-force code, +35 % and
+       -35 % raise TrimOutOfRange, a compressed-step plant and a falling plant: pass.
+   * - R3.1
+     - Matching budget 2 to 4 times too hopeful: with 10 um2 tails and mirrors the OTA gain
+       sigma is 1.8 dB and (1 - m) = 0.4 sits at 4 sigma.
+     - high
+     - Non-signal devices long, narrow and large (tail and M14 3 x 400 um2, NMOS units
+       40 um2); m = 0.5 by instance count (one M5 unit against two M3 units).
+     - *sign-off*: ota_gain_mc, 20 samples at each corner, prints the M7 and M8 branch currents
+       (i_load_pa, i_load2_pa) and load_share.
+   * - R3.2
+     - Default gmin, abstol and chgtol are the circuit's own size: 78 DAC drains times 1 pS
+       sink about 5 LSB.
+     - high
+     - One [spice] options line: gmin 1e-15, abstol 1e-15, chgtol 1e-18, vntol 1e-9,
+       reltol 1e-4.
+     - *review*: dac and ota_ac with default options and with the options line.
+   * - R3.4
+     - CI time breaks if the trim tones are transients.
+     - medium
+     - Tones by .ac in one ngspice session a sample, codes changed by alter; transients only in
+       function, thd, startup and power.
+     - *review*: CPU time of each bench at tt (doc/review_runs.rst).
+   * - R3.5
+     - The DR stretch does not close with the plan's numbers, and a plain tanh model would
+       report a DR that the circuit lacks.
+     - medium
+     - Noise budget re-derived; m chosen from gain and kink together; the model is to carry the
+       slope halving at 1 - m, fitted from ota_dc.
+     - ota_dc at every corner prints gm_ns and vlin_mv; noise prints the largest .noise
+       contributions (input pairs, then the NMOS mirror stacks). The model is not built yet.
+   * - M1
+     - Mismatch of the small mirrors M7 to M12 was missing from the cutoff and DC gain budgets:
+       10 um2 mirrors give each OTA's gm a sigma of about 8 %, fc a sigma of about 7 %, and about
+       one die in ten could not reach 144 Hz.
+     - high
+     - C raised from 10 pF to 27 pF a node and It from 0.7 nA to 2.1 nA (power 27 nW against
+       45 nW); every mirror composite 40 um2. The mirror poles then sit near 4.5 kHz, and the
+       integrator phase error at fc is 1.9 to 2.0 degrees (ota_ac phase_error_fc_deg), at the
+       plan's 2 degree budget; peaking stays at 0.12 dB or less.
+     - *sign-off*: fc_trimmed_mc and ota_gain_mc at every corner; offset_mc and
+       fc_error_untrimmed_mc report the spread.
+   * - M2
+     - A trim bench that redraws the mismatch at every code (alterparam with reset) trims a
+       different die at every step.
+     - high
+     - The trim drives one ngspice process: codes change by alter on the bit sources, never by
+       reset, and the first code is measured again after the search; a different reading fails
+       the run.
+     - trim and function benches at every corner and sample (*sign-off*).

@@ -1,0 +1,237 @@
+#!/usr/bin/env python3
+"""Design review runs"""
+
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/illbeatfilter.toml"
+WORK = Path("build/review")
+TIGHT = "gmin=1e-15 abstol=1e-15 chgtol=1e-18 vntol=1e-9 reltol=1e-4"
+TIGHTER = "gmin=1e-16 abstol=1e-16 chgtol=1e-19 vntol=1e-10 reltol=1e-5"
+FIGURES = re.compile(r"^(\w+) (\S+)(?: [^:]*)?: (.*)$")
+STANDIN = """* ibf_ota stand-in: 9.4 nS into 100 GOhm
+.subckt ibf_ota inp inn out vbp vdd vss
+Gota vss out inp inn 9.4n
+Rout out vss 100g
+.ends ibf_ota
+"""
+
+
+def configuration(name, options=TIGHT, benches=(), cells=None):
+    """A scratch configuration: the project's cells and the given benches."""
+    lines = ['include = "signoff/illbeatfilter.limits.toml"', f'name = "review_{name}"', "", "[library]",
+             'cells = ["ibf_ota", "ibf_trim_dac", "ibf_bias"]', 'schematic = "ip/{cell}.spice"']
+    for cell, path in (cells or {}).items():
+        lines += ["", "[[cell]]", f'name = "{cell}"', f'schematic = "{path}"']
+    if options:
+        lines += ["", "[spice]", f'options = "{options}"']
+    for bench in benches:
+        lines += ["", "[[bench]]"] + [f'{key} = "{value}"' for key, value in bench.items()]
+    path = WORK / f"{name}.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def project_bench(name):
+    """A bench of the project's configuration, as its keys."""
+    text = (ROOT / CONFIG).read_text()
+    for block in text.split("[[bench]]")[1:]:
+        keys = dict(re.findall(r'^(\w+) = "(.*)"$', block, re.M))
+        if keys.get("name") == name:
+            return keys
+    raise SystemExit(f"review: no bench {name} in {CONFIG}")
+
+
+def variant_deck(bench, name, edit):
+    """A copy of a bench's deck with one edit."""
+    keys = project_bench(bench)
+    text = edit((ROOT / keys["deck"]).read_text())
+    path = WORK / f"{name}.sp"
+    path.write_text(text)
+    return {**keys, "deck": str(path)}
+
+
+def simulate(config, bench, corner="tt", at=None):
+    """Run one bench at one corner; return its figures and the CPU seconds it took."""
+    out = WORK / "out" / f"{Path(config).stem}.{bench}.{corner}{'.' + at if at else ''}"
+    usage = out.with_suffix(".cpu")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    command = ["/usr/bin/time", "-f", "%U %S", "-o", str(usage), "signoff", "sim", str(config), bench,
+               "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)] + (["--at", at] if at else [])
+    print(f"review: {' '.join(command[5:])}", flush=True)
+    start = time.monotonic()
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    cpu = sum(float(number) for number in usage.read_text().split()[-2:])
+    line = result.stdout.splitlines()[0] if result.stdout else ""
+    match = FIGURES.match(line)
+    if result.returncode != 0 or not match or "=" not in match.group(3):
+        raise SystemExit(f"review: {bench} at {corner} failed: {line or result.stderr.strip()[:300]}")
+    figures = {}
+    for item in match.group(3).split(", "):
+        key, _, number = item.partition("=")
+        figures[key] = float(number)
+    print(f"review:   {line[:160]}  ({cpu:.0f} s CPU, {time.monotonic() - start:.0f} s)", flush=True)
+    return figures, cpu
+
+
+def run_all(jobs, workers):
+    """Run (config, bench, corner, at) jobs side by side; return their results in order."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(simulate, *job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+def rows(workers):
+    """Every review run: (finding, what was run, figures compared, verdict)."""
+    WORK.mkdir(parents=True, exist_ok=True)
+    base = configuration("base", benches=[project_bench(name) for name in
+                                          ("ota_ac", "dac", "thd", "startup", "function")])
+
+    # Variant circuits and configurations
+    standin = WORK / "ota_standin.spice"
+    standin.write_text(STANDIN)
+    deck = variant_deck("ota_ac", "ota_ac_standin",
+                        lambda text: "\n".join(line for line in text.splitlines()
+                                               if "@m." not in line and "i_pair_pa i_load_pa" not in line
+                                               and "load_share" not in line) + "\n")
+    standin_config = configuration("standin", benches=[deck], cells={"ibf_ota": str(standin)})
+    gmin_config = configuration("gmin18", options=TIGHT.replace("gmin=1e-15", "gmin=1e-18"),
+                                benches=[project_bench("ota_ac")])
+    classic = WORK / "ibf_ota_classic.spice"
+    classic.write_text(re.sub(r"(?m)^(XM[56]C) d[12] ", r"\1 vdd ", (ROOT / "ip/ibf_ota.spice").read_text()))
+    classic_config = configuration("classic", benches=[project_bench("ota_ac")], cells={"ibf_ota": str(classic)})
+    default_config = configuration("default", options="", benches=[project_bench("ota_ac"), project_bench("dac")])
+    thd_fine = variant_deck("thd", "thd_fine", lambda text: text.replace("tran 20u 250m 0 20u", "tran 2u 250m 0 2u"))
+    function_fine = {**project_bench("function"), "command": "python3 -m ibf.bench function --step 2e-6"}
+    fine_config = configuration("fine", options=TIGHTER, benches=[thd_fine, function_fine])
+    unclamped = WORK / "ibf_filter_unclamped.spice"
+    unclamped.write_text(re.sub(r"(?m)^(XCL\d \S+) pd ", r"\1 vss ", (ROOT / "ip/ibf_filter.spice").read_text()))
+    open_config = configuration("unclamped", benches=[{**project_bench("startup"),
+                                "command": f"python3 -m ibf.bench startup --filter {unclamped}"}])
+
+    # Run every simulation, the longest first
+    jobs = {"thd_fine": (fine_config, "thd"), "function_fine": (fine_config, "function"),
+            "thd": (base, "thd"), "function": (base, "function"),
+            "standin": (standin_config, "ota_ac"), "ota_ac": (base, "ota_ac"), "gmin18": (gmin_config, "ota_ac"),
+            "classic": (classic_config, "ota_ac"), "ota_ac_default": (default_config, "ota_ac"),
+            "dac": (base, "dac"), "dac_default": (default_config, "dac"),
+            "dac_ff27": (base, "dac", "ff_hot", "temp=27"), "dac_ff11": (base, "dac", "ff_hot", "vdd=1.1"),
+            "startup_tt": (base, "startup", "tt"), "startup_ss": (base, "startup", "ss_cold"),
+            "open_tt": (open_config, "startup", "tt"), "open_ss": (open_config, "startup", "ss_cold")}
+    done = dict(zip(jobs, [figures for figures, _ in run_all(list(jobs.values()), workers)]))
+
+    # R1.1 stand-in and gmin
+    results = []
+    gain = done["standin"]["gain_db"]
+    results.append(("R1.1", "ota_ac on a stand-in OTA (9.4 nS into 100 GOhm), tt",
+                    f"gain_db = {gain:.2f} (expected 59.46)", abs(gain - 59.46) <= 0.1))
+    tight, low = done["ota_ac"], done["gmin18"]
+    results.append(("R1.1", "ota_ac at gmin 1e-15 and 1e-18, tt",
+                    f"gain_db = {tight['gain_db']:.3f} and {low['gain_db']:.3f}",
+                    abs(tight["gain_db"] - low["gain_db"]) < 0.1))
+
+    # OTA technique
+    plain = done["classic"]
+    results.append(("technique", "ota_ac with and without the shunt sinks (m = 0.5 and m = 0), tt",
+                    f"gain_db = {tight['gain_db']:.2f} and {plain['gain_db']:.2f}, load_share = "
+                    f"{tight['load_share']:.3f} and {plain['load_share']:.3f}",
+                    tight["gain_db"] - plain["gain_db"] > 4))
+
+    # R3.2 default options
+    for bench, key in (("ota_ac", "gain_db"), ("dac", "ratio_0"), ("dac", "dnl_lsb")):
+        tightened, loose = done[bench], done[f"{bench}_default"]
+        results.append(("R3.2", f"{bench} with default options and with the options line, tt",
+                        f"{key} = {loose[key]:.4g} (default) and {tightened[key]:.4g}",
+                        "shows the error" if abs(loose[key] - tightened[key]) > 1e-3 * abs(tightened[key])
+                        else "no difference"))
+
+    # R2.2 dac at ff
+    for job, label in (("dac_ff27", "ff, 27 C, 1.3 V"), ("dac_ff11", "ff, 70 C, 1.1 V")):
+        figures = done[job]
+        results.append(("R2.2", f"dac at {label}",
+                        f"ratio_0 = {figures['ratio_0']:.4f}, ratio_31 = {figures['ratio_31']:.4f}, "
+                        f"dnl_lsb = {figures['dnl_lsb']:.3f}", figures["dnl_lsb"] <= 0.5))
+
+    # R1.2 tolerances and step cut by ten
+    for bench, key in (("thd", "thd_pct"), ("function", "rejection_db")):
+        normal, finer = done[bench], done[f"{bench}_fine"]
+        change = abs(finer[key] / normal[key] - 1)
+        results.append(("R1.2", f"{bench} with tolerances and step cut by 10, tt",
+                        f"{key} = {normal[key]:.4g} and {finer[key]:.4g} ({100 * change:.1f} %)", change < 0.05))
+    normal = done["thd"]
+    results.append(("R1.2", "thd at 30 mV and at 3 mV, tt",
+                    f"thd_pct = {normal['thd_pct']:.4g} and {normal['thd_3mv_pct']:.3g}",
+                    normal["thd_pct"] / normal["thd_3mv_pct"] > 10))
+
+    # R1.3 start-up with and without the clamps
+    for corner, tag in (("tt", "tt"), ("ss_cold", "ss")):
+        clamped, bare = done[f"startup_{tag}"], done[f"open_{tag}"]
+        results.append(("R1.3", f"startup with and without the pd clamps, {corner}",
+                        f"settle_ms = {clamped['settle_ms']:.1f} and {bare['settle_ms']:.1f}",
+                        clamped["settle_ms"] <= 50))
+
+    # R2.3 device listing
+    for corner in ("ff_hot", "ss_cold"):
+        command = [sys.executable, "-m", "ibf.oplist", "benches/filter_ac.sp", "--corner", corner,
+                   "--run-dir", str(WORK / f"oplist_{corner}")]
+        print(f"review: {' '.join(command)}", flush=True)
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        last = result.stdout.strip().splitlines()[-1] if result.stdout.strip() else result.stderr.strip()[-200:]
+        (WORK / f"oplist_{corner}.txt").write_text(result.stdout)
+        if result.returncode != 0:
+            raise SystemExit(f"review: oplist at {corner} failed: {last}")
+        results.append(("R2.3", f"device listing of the filter at {corner} (build/review/oplist_{corner}.txt)",
+                        last.replace("oplist: ", ""), "listed"))
+    return results
+
+
+def cpu_rows(workers):
+    """CPU time of each bench of the project's configuration, one run at tt."""
+    benches = re.findall(r'^name = "(\w+)"$', (ROOT / CONFIG).read_text(), re.M)
+    results = run_all([(CONFIG, bench) for bench in benches], workers)
+    return [(bench, cpu) for bench, (_, cpu) in zip(benches, results)]
+
+
+def rst_table(header, body):
+    widths = [max(len(str(row[index])) for row in [header] + body) for index in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+    lines = [rule, " ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
+    lines += [" ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in body]
+    return lines + [rule]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--output", type=Path, default=ROOT / "doc/review_runs.rst")
+    parser.add_argument("--skip-cpu", action="store_true")
+    parser.add_argument("--jobs", type=int, default=4, help="simulations side by side")
+    args = parser.parse_args()
+    if shutil.which("signoff") is None:
+        raise SystemExit("review: signoff is not on PATH")
+
+    results = rows(args.jobs)
+    verdicts = [(finding, run, figures, {True: "pass", False: "FAIL"}.get(verdict, verdict))
+                for finding, run, figures, verdict in results]
+    lines = ["Design review runs", "==================", "",
+             "Generated by scripts/review_runs.py (``make review``) from schematic runs of",
+             "``signoff sim`` at one corner each; do not edit by hand.", ""]
+    lines += rst_table(("finding", "run", "figures", "result"), verdicts)
+    if not args.skip_cpu:
+        table = cpu_rows(args.jobs)
+        lines += ["", "CPU time at tt", "--------------", "",
+                  "One ``signoff sim`` run of each bench at tt on one thread, no mismatch samples, with",
+                  "user and system time of the whole process tree.", ""]
+        lines += rst_table(("bench", "CPU s"), [(bench, f"{cpu:.0f}") for bench, cpu in table])
+    args.output.write_text("\n".join(lines) + "\n")
+    print(f"review: wrote {args.output}")
+
+
+if __name__ == "__main__":
+    main()

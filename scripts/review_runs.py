@@ -2,6 +2,7 @@
 """Design review runs"""
 
 import argparse
+import os
 import re
 import shutil
 import subprocess
@@ -33,18 +34,18 @@ def configuration(name, options=TIGHT, benches=(), cells=None):
     if options:
         lines += ["", "[spice]", f'options = "{options}"']
     for bench in benches:
-        lines += ["", "[[bench]]"] + [f'{key} = "{value}"' for key, value in bench.items()]
+        lines += ["", "[[bench]]"] + [f"{key} = {value}" for key, value in bench.items()]
     path = WORK / f"{name}.toml"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
 def project_bench(name):
-    """A bench of the project's configuration, as its keys."""
+    """A bench of the project's configuration, as its keys and their TOML values."""
     text = (ROOT / CONFIG).read_text()
     for block in text.split("[[bench]]")[1:]:
-        keys = dict(re.findall(r'^(\w+) = "(.*)"$', block, re.M))
-        if keys.get("name") == name:
+        keys = dict(re.findall(r"^(\w+) = (.*)$", block, re.M))
+        if keys.get("name") == f'"{name}"':
             return keys
     raise SystemExit(f"review: no bench {name} in {CONFIG}")
 
@@ -52,27 +53,31 @@ def project_bench(name):
 def variant_deck(bench, name, edit):
     """A copy of a bench's deck with one edit."""
     keys = project_bench(bench)
-    text = edit((ROOT / keys["deck"]).read_text())
+    text = edit((ROOT / keys["deck"].strip('"')).read_text())
     path = WORK / f"{name}.sp"
     path.write_text(text)
-    return {**keys, "deck": str(path)}
+    return {**keys, "deck": f'"{path}"'}
 
 
 def simulate(config, bench, corner="tt", at=None):
     """Run one bench at one corner; return its figures and the CPU seconds it took."""
     out = WORK / "out" / f"{Path(config).stem}.{bench}.{corner}{'.' + at if at else ''}"
-    usage = out.with_suffix(".cpu")
     out.parent.mkdir(parents=True, exist_ok=True)
-    command = ["/usr/bin/time", "-f", "%U %S", "-o", str(usage), "signoff", "sim", str(config), bench,
-               "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)] + (["--at", at] if at else [])
-    print(f"review: {' '.join(command[5:])}", flush=True)
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0", "-j", "1",
+               "--out", str(out)] + (["--at", at] if at else [])
+    print(f"review: {' '.join(command)}", flush=True)
     start = time.monotonic()
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    cpu = sum(float(number) for number in usage.read_text().split()[-2:])
-    line = result.stdout.splitlines()[0] if result.stdout else ""
+
+    # Wait for this child alone, so that its rusage covers its own simulations
+    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    output = process.stdout.read()
+    _, _, usage = os.wait4(process.pid, 0)
+    cpu = usage.ru_utime + usage.ru_stime
+    line = output.splitlines()[0] if output else ""
     match = FIGURES.match(line)
-    if result.returncode != 0 or not match or "=" not in match.group(3):
-        raise SystemExit(f"review: {bench} at {corner} failed: {line or result.stderr.strip()[:300]}")
+    # A row that the variant misses makes signoff exit 1: only a run without figures fails here
+    if not match or "=" not in match.group(3):
+        raise SystemExit(f"review: {bench} at {corner} failed: {output.strip()[-300:]}")
     figures = {}
     for item in match.group(3).split(", "):
         key, _, number = item.partition("=")
@@ -109,12 +114,12 @@ def rows(workers):
     classic_config = configuration("classic", benches=[project_bench("ota_ac")], cells={"ibf_ota": str(classic)})
     default_config = configuration("default", options="", benches=[project_bench("ota_ac"), project_bench("dac")])
     thd_fine = variant_deck("thd", "thd_fine", lambda text: text.replace("tran 20u 250m 0 20u", "tran 2u 250m 0 2u"))
-    function_fine = {**project_bench("function"), "command": "python3 -m ibf.bench function --step 2e-6"}
+    function_fine = {**project_bench("function"), "command": '"python3 -m ibf.bench function --step 2e-6"'}
     fine_config = configuration("fine", options=TIGHTER, benches=[thd_fine, function_fine])
     unclamped = WORK / "ibf_filter_unclamped.spice"
     unclamped.write_text(re.sub(r"(?m)^(XCL\d \S+) pd ", r"\1 vss ", (ROOT / "ip/ibf_filter.spice").read_text()))
     open_config = configuration("unclamped", benches=[{**project_bench("startup"),
-                                "command": f"python3 -m ibf.bench startup --filter {unclamped}"}])
+                                "command": f'"python3 -m ibf.bench startup --filter {unclamped}"'}])
 
     # Run every simulation, the longest first
     jobs = {"thd_fine": (fine_config, "thd"), "function_fine": (fine_config, "function"),

@@ -28,7 +28,7 @@ def read_case(name):
 ])
 def test_deck_includes_each_corner(corner, process, cap):
     print(f"deck: {corner}")
-    deck = gmid.sweep_deck(corner, "nfet", "/tmp/none.txt")
+    deck = gmid.sweep_deck(corner, "nfet", "none.txt")
     includes = [line.split()[1] for line in deck.splitlines() if line.startswith(".include")]
     names = [os.path.basename(path) for path in includes]
     assert names[0] == f"parameters_fet_{process}.spice"
@@ -40,7 +40,7 @@ def test_deck_includes_each_corner(corner, process, cap):
 
 def test_deck_mirrors_the_pfet():
     print("deck: pfet sweep")
-    deck = gmid.sweep_deck("tt", "pfet", "/tmp/none.txt")
+    deck = gmid.sweep_deck("tt", "pfet", "none.txt")
     assert "vdrain drain 0 -0.3" in deck
     assert ".dc vgate 0 -0.9 -0.0025" in deck
     devices = [line for line in deck.splitlines() if line.startswith("x")]
@@ -185,7 +185,7 @@ def test_prepare_drops_analyses_and_kit_models(tmp_path):
     cells.write_text("* cells\n")
     deck = (
         "a deck\n"
-        ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+        ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
         f".include {cells.name}\n"
         "v1 a 0 1\n"
         "+ \n"

@@ -1,17 +1,17 @@
 # illbeatfilter
 
 illbeatfilter is a trimmable 150 Hz third-order Butterworth gm-C low-pass filter for SKY130. It sits
-between the ECG preamplifier and the ADC of a wearable patch, where it rejects interference (a
-300 Hz tone falls by 19 dB against 10 Hz) and serves as the anti-alias stage, and it draws 27 nW
-from 1.2 V.
+between the ECG preamplifier and the ADC of a wearable patch, where it rejects interference and
+serves as the anti-alias stage. At typical it rejects a 300 Hz tone by 19 dB against 10 Hz and
+draws 27 nW from 1.2 V (schematic, from the sign-off run below).
 
 Every integrator is a gate-driven current-mirror OTA with self-cascode mirrors. Current sinks at
 a ratio m = 0.5 of the input-device current shunt the load diodes, so each output branch runs at
 (1 - m) of that current: the output resistance and the DC gain rise by 1/(1 - m), 6 dB, while
 gm stays that of the input pair. The technique is the one of T. Kulej, M. Kumngern and F. Khateb,
 "Nano-Power OTA-Based Low-Pass Filter for Ultra-Low-Energy Biomedical Signal Processing" (Sensors,
-2026), section 2.1. With 75 dB of OTA gain the lossless integrators keep the Butterworth shape,
-which a cutoff trim could not restore.
+2026), section 2.1. With 74 to 77 dB of OTA gain over the corners the lossless integrators keep
+the Butterworth shape, which a cutoff trim could not restore.
 
 ```
           A: gm(vin - V1)          C: gm(V1 - V3)          D: gm(V2 - V3)
@@ -30,7 +30,41 @@ is 24 nS at It = 2.1 nA.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/illbeatfilter.toml` on this revision (the run that
+CI repeats on every landing), on schematic netlists: every block is transistors with junction areas
+and estimated wire loads, nothing is extracted yet. The corners are tt (1.2 V, 27 C), ss_cold
+(1.1 V, 0 C, caps high) and ff_hot (1.3 V, 70 C, caps low); mismatch rows take 20 fixed seeds at
+each corner. The run ends SIGNOFF OPEN: the Verilog-A model is not built yet, and signoff/pending
+lists it with everything else that is still open.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| Main function at typical: after production trim, a 300 Hz interferer is rejected against a 10 Hz tone (transient) | at least 14 dB | 18.971 dB | tt | met on the schematic |
+| Main function at every corner: after production trim at 27 C, 300 Hz interferer rejection against 10 Hz (transient) | at least 14 dB | 18.398 dB | ff_hot | met on the schematic |
+| Cutoff after production trim, at 27 C, every process and supply corner | at least 144, at most 156 Hz | 151.03 Hz | tt temp=27 | met on the schematic |
+| Cutoff after production trim, at 27 C, every mismatch sample at every process and supply corner | at least 144, at most 156 Hz | 151.33 Hz | ff_hot temp=27 sample 6 | met on the schematic |
+| Passband peaking above the DC gain, every corner (with extracted OTAs once the OTA is drawn) | at most 1 dB | 0.11967 dB | ff_hot | met on the schematic |
+| DC gain, every corner (with extracted OTAs once the OTA is drawn) | at least -6.5, at most -5.5 dB | -6.0241 dB | ss_cold | met on the schematic |
+| OTA DC gain into its integrator load, every corner (extracted OTA once drawn) | at least 60 dB | 73.802 dB | ss_cold | met on the schematic |
+| OTA DC gain into its integrator load, every mismatch sample at every corner (extracted OTA once drawn) | at least 60 dB | 72.623 dB | ss_cold sample 19 | met on the schematic |
+| THD for a 10 Hz input of 30 mV amplitude, every corner | at most 1 % | 0.035378 % | ff_hot | met on the schematic |
+| Output noise integrated from 0.5 to 150 Hz, transistor .noise | at most 100 uVrms | 22.32 uVrms | tt | met on the schematic |
+| Supply power at 1.2 V and 27 C, bench reference current excluded, from a transient | at most 45 nW | 26.583 nW | tt | met on the schematic |
+| Verilog-A model cutoff against the transistors at the trimmed code, every corner (magnitude) | at most 3 % | - | - | not measured |
+| Stability: OTA phase margin as a unity-gain follower with its smallest integrator load, every corner | at least 60 deg | 87.761 deg | ff_hot | met on the schematic |
+| Start-up: from the release of power-down until the output stays within 1 mV of its settled level, every corner | at most 50 ms | 28.77 ms | ss_cold | met on the schematic |
+| Dynamic range: rms input amplitude at 1% THD over the integrated rms output noise referred to the input (model) | at least 55 dB | - | - | not measured (stretch) |
+| Trimmed cutoff across 0 to 70 C against its 27 C value (magnitude) | at most 10 % | 4.0129 % | tt | met on the schematic (stretch) |
+| Cutoff error before trim (mid code), at 27 C, every corner (reported) | no limit | 2.2093 % | tt temp=27 | measured on the schematic (stretch) |
+| Cutoff error before trim, mean and 3 sigma over mismatch at 27 C (reported) | no limit | -5.6583 % | tt temp=27, 3sigma of 20 samples | measured on the schematic (stretch) |
+| Output offset from the common-mode level, untrimmed, every corner (reported) | no limit | 0.12978 mV | tt | measured on the schematic (stretch) |
+| Output offset, untrimmed: mean and 3 sigma over mismatch at typical (reported) | no limit | -4.838 mV | tt, 3sigma of 20 samples | measured on the schematic (stretch) |
+
+![Filter response after trim](doc/plots/filter_response.png)
+
+At 27 C the untrimmed cutoff (code 16) is 153 Hz at tt, 137 Hz at ss_cold and 173 Hz at ff_hot,
+and the trim brings each to 149 to 151 Hz with codes 15, 22 and 7; over mismatch the codes run
+from 5 to 27 (trim bench, schematic).
 
 ## Quick start
 

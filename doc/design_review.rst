@@ -47,23 +47,26 @@ rows of ``signoff run`` in CI; every figure here is from schematics.
      - Three pd-gated nfet_01v8_lvt clamps (0.42/8) hold V1 to V3 at vcm in power-down; function
        and thd take their windows after settling.
      - *sign-off*: startup at every corner, from release after 10 ms in power-down and from
-       power-on with V1 to V3 at 0 and at vdd. *review*: startup with the clamps disabled.
+       power-on with V1 to V3 at 0 and at vdd: 28.8 ms at worst (ss_cold), met. *review*: with the
+       clamps disabled the start from V1 to V3 at vdd takes 56.5 ms at tt, over the row.
    * - R2.1
      - The trim range is spent under PMOS mismatch: a shared 10 um2 master mismatches about 9 %,
        and uncentred poles lift fc by 8.6 %.
      - high
      - Bias master 400 um2 (the tail composite); DAC reference of 62 units; nominal centred so
        that tt trims to code 14 or 15.
-     - *sign-off*: fc_trimmed_mc, 20 samples at each corner, prints the code. The 300-sample
-       histograms at ss_cold and ff_hot are not run yet (listed in signoff/pending).
+     - *sign-off*: fc_trimmed_mc, 20 samples at each corner: 148.7 to 151.3 Hz, met; codes
+       12 to 19 at tt, 19 to 27 at ss_cold, 5 to 11 at ff_hot. The 300-sample histograms at
+       ss_cold and ff_hot are not run yet (listed in signoff/pending).
    * - R2.2
      - Gate-switched DAC branches leak at ff_hot (an off unit at VGS = 0 still carries 5 to 60 %
        of its 11 pA), so code 0 reads high and the steps shrink.
      - high
      - Current steering: every branch always conducts, and an NMOS pair sends it to iout or to a
        dump diode at iout's level.
-     - dac bench at every corner in CI; *review*: dac at ff, 27 C, 1.3 V and at ff, 70 C,
-       1.1 V; function at ff_hot (*sign-off*).
+     - dac bench at tt, ss_cold and ff_hot (run by hand; no row reads it, so the sign-off run
+       skips it): DNL 0.002, 0.0005 and 0.038 LSB. *review*: dac at ff, 27 C, 1.3 V and at ff,
+       70 C, 1.1 V. *sign-off*: function at ff_hot, 18.4 dB, met.
    * - R2.3
      - lvt devices at sub-nA sit near VGS = 0.1 V at ff_hot: diodes leave saturation, m drifts,
        and a VGS = 0 mirror still passes 10 to 40 % of It in power-down.
@@ -87,8 +90,9 @@ rows of ``signoff run`` in CI; every figure here is from schematics.
      - high
      - Non-signal devices long, narrow and large (tail and M14 3 x 400 um2, NMOS units
        40 um2); m = 0.5 by instance count (one M5 unit against two M3 units).
-     - *sign-off*: ota_gain_mc, 20 samples at each corner, prints the M7 and M8 branch currents
-       (i_load_pa, i_load2_pa) and load_share.
+     - *sign-off*: ota_gain_mc, 20 samples at each corner: 72.6 dB at worst (ss_cold), met;
+       ota_ac prints the M7 and M8 branch currents (i_load_pa, i_load2_pa) and load_share, 0.494
+       to 0.524 over the ff_hot samples.
    * - R3.2
      - Default gmin, abstol and chgtol are the circuit's own size: 78 DAC drains times 1 pS
        sink about 5 LSB.
@@ -108,8 +112,9 @@ rows of ``signoff run`` in CI; every figure here is from schematics.
      - medium
      - Noise budget re-derived; m chosen from gain and kink together; the model is to carry the
        slope halving at 1 - m, fitted from ota_dc.
-     - ota_dc at every corner prints gm_ns and vlin_mv; noise prints the largest .noise
-       contributions (input pairs, then the NMOS mirror stacks). The model is not built yet.
+     - ota_dc at tt, ss_cold and ff_hot (by hand): the slope halves at 48, 45 and 54 mV.
+       noise prints the largest .noise contributions: the input pairs (3.5 to 4.4 uVrms each),
+       then the NMOS mirror stacks; 22.3 uVrms in all at tt. The model is not built yet.
    * - M1
      - Mismatch of the small mirrors M7 to M12 was missing from the cutoff and DC gain budgets:
        10 um2 mirrors give each OTA's gm a sigma of about 8 %, fc a sigma of about 7 %, and about
@@ -119,8 +124,8 @@ rows of ``signoff run`` in CI; every figure here is from schematics.
        45 nW); every mirror composite 40 um2. The mirror poles then sit near 4.5 kHz, and the
        integrator phase error at fc is 1.9 to 2.0 degrees (ota_ac phase_error_fc_deg), at the
        plan's 2 degree budget; peaking stays at 0.12 dB or less.
-     - *sign-off*: fc_trimmed_mc and ota_gain_mc at every corner; offset_mc and
-       fc_error_untrimmed_mc report the spread.
+     - *sign-off*: fc_trimmed_mc and ota_gain_mc at every corner, met; the untrimmed cutoff
+       spreads by 2.3 to 2.9 % (1 sigma) over mismatch, and offset_mc reports +-4.8 mV (3 sigma).
    * - M2
      - A trim bench that redraws the mismatch at every code (alterparam with reset) trims a
        different die at every step.
@@ -128,4 +133,5 @@ rows of ``signoff run`` in CI; every figure here is from schematics.
      - The trim drives one ngspice process: codes change by alter on the bit sources, never by
        reset, and the first code is measured again after the search; a different reading fails
        the run.
-     - trim and function benches at every corner and sample (*sign-off*).
+     - trim and function benches at every corner and sample (*sign-off*); no run failed the
+       repeat of code 0.

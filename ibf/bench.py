@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from ibf import measure, trim
+from ibf.report import report
 from ibf.waveform import read_table
 
 TARGET_HZ = 150.0
@@ -368,15 +369,9 @@ def main(argv=None):
     parser.add_argument("--filter", default=FILTER_FILE, help="top-level netlist (a variant for a review run)")
     parser.add_argument("--step", type=float, default=TRAN_STEP, help="transient step and tmax, s")
     args = parser.parse_args(argv)
-    try:
-        corner = Corner.from_environment(args.filter, args.step)
-        figures = BENCHES[args.bench](corner)
-    except (BenchError, trim.TrimError, ValueError) as error:
-        print(f"bench: {args.bench} failed: {error}", file=sys.stderr)
-        return 1
-    for key, number in figures.items():
-        print(f"{key} = {number:.6g}")
-    return 0
+    return report(f"bench: {args.bench}",
+                  lambda: BENCHES[args.bench](Corner.from_environment(args.filter, args.step)),
+                  (BenchError, trim.TrimError, ValueError, OSError))
 
 
 if __name__ == "__main__":

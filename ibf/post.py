@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from ibf import measure
+from ibf.report import report
 from ibf.waveform import WaveformError, read_table
 
 AC_SPAN = (0.5, 2000.0)
@@ -93,18 +94,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ibf.post", description="Deck post-processing")
     parser.add_argument("bench", choices=sorted(POSTS))
     args = parser.parse_args(argv)
-    try:
+
+    def action():
         run = folder()
         figures = POSTS[args.bench](run)
         if args.bench == "noise":
             for value, name in noise_contributions(run):
                 print(f"noise contribution: {name} {value * 1e6:.2f} uVrms")
-    except (WaveformError, ValueError, OSError) as error:
-        print(f"post: {args.bench} failed: {error}", file=sys.stderr)
-        return 1
-    for key, number in figures.items():
-        print(f"{key} = {number:.6g}")
-    return 0
+        return figures
+
+    return report(f"post: {args.bench}", action, (WaveformError, ValueError, OSError))
 
 
 if __name__ == "__main__":

@@ -22,48 +22,29 @@ def mosfet(name, drain, gate, source, body, model, width, length):
             f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
 
 
-def unit():
-    lines = [
-        "* Unit: NMOS self-cascode",
-        ".subckt ibf_trim_dac_unit d g vss",
-        "",
-        "* bottom stack",
-        "* 5 x (0.42/20), 42 um2: 2.5 % a unit (1 sigma); W/L = 1/238 holds the diode at VGS >= 0.15 V at ff_hot",
-    ]
-    nodes = ["vss"] + [f"n{k}" for k in range(1, 5)] + ["x"]
-    for k in range(5):
+def cascode(name, header, stack, stack_comment, top_comment):
+    """An NMOS self-cascode: a bottom stack of 0.42/20 devices under a 0.42/1 top device."""
+    lines = header + [f".subckt {name} d g vss", "", stack_comment]
+    nodes = ["vss"] + [f"n{k}" for k in range(1, stack)] + ["x"]
+    for k in range(stack):
         lines.append(mosfet(f"XB{k + 1}", nodes[k + 1], "g", nodes[k], "vss", NFET, 0.42, 20))
-    lines += [
-        "",
-        "* top device",
-        "* 0.42/1 is 100 times the bottom's W/L, so x sits near 4.6 UT",
-        mosfet("XT", "d", "g", "x", "vss", NFET, 0.42, 1),
-        "",
-        ".ends ibf_trim_dac_unit",
-    ]
+    lines += ["", top_comment, mosfet("XT", "d", "g", "x", "vss", NFET, 0.42, 1), "", f".ends {name}"]
     return lines
+
+
+def unit():
+    return cascode("ibf_trim_dac_unit", ["* Unit: NMOS self-cascode"], 5,
+                   "* bottom stack\n* 5 x (0.42/20), 42 um2: 2.5 % a unit (1 sigma); W/L = 1/238 holds the diode "
+                   "at VGS >= 0.15 V at ff_hot",
+                   "* top device\n* 0.42/1 is 100 times the bottom's W/L, so x sits near 4.6 UT")
 
 
 def half_unit():
-    lines = [
-        "* Half unit: the unit with a bottom stack twice as long",
-        "* It carries 0.51 of a unit in the kit's models, not 0.5. It sits in the fixed branch only,",
-        "* so it lifts every code by 0.01 unit and leaves the steps alone.",
-        ".subckt ibf_trim_dac_half d g vss",
-        "",
-        "* bottom stack, 10 x (0.42/20)",
-    ]
-    nodes = ["vss"] + [f"n{k}" for k in range(1, 10)] + ["x"]
-    for k in range(10):
-        lines.append(mosfet(f"XB{k + 1}", nodes[k + 1], "g", nodes[k], "vss", NFET, 0.42, 20))
-    lines += [
-        "",
-        "* top device, as in the unit",
-        mosfet("XT", "d", "g", "x", "vss", NFET, 0.42, 1),
-        "",
-        ".ends ibf_trim_dac_half",
-    ]
-    return lines
+    return cascode("ibf_trim_dac_half",
+                   ["* Half unit: the unit with a bottom stack twice as long",
+                    "* It carries 0.51 of a unit in the kit's models, not 0.5. It sits in the fixed branch only,",
+                    "* so it lifts every code by 0.01 unit and leaves the steps alone."], 10,
+                   "* bottom stack, 10 x (0.42/20)", "* top device, as in the unit")
 
 
 # Logic device length: an off pfet_01v8_lvt of 0.42/2 leaks 0.3 nA at ff_hot, of 0.42/20 15 pA

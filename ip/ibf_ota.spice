@@ -7,8 +7,8 @@
 .subckt ibf_ota inp inn out vbp vdd vss
 
 * tail, It: slave of the ibf_bias master, three master composites in parallel
-* 3 x 400 um2 bottoms hold the tail-to-master error to 0.8 % (1 sigma, independent part)
-* S = 5/80 per composite puts VSG at 0.22 V at ff_hot (>= 5 UT) and 0.5 V at ss_cold
+* 3 x 400 um2 bottoms hold the tail-to-master error near 0.8 % (1 sigma, estimate)
+* S = 5/80 per composite puts VSG at 0.19 V at ff_hot (>= 5 UT) and 0.49 V at ss_cold
 XM13aB1 t13a1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM13aB2 t13a2 vbp t13a1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM13aB3 t13a3 vbp t13a2 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -72,7 +72,7 @@ XM6B2 n62 shunt n61 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=
 XM6C d2 shunt n62 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * M7, M8 load diodes at (1 - m) It/2
-* 40 um2 holds the mirror error to 3.5 %; d1 then carries ~140 fF, a pole near 17 kHz
+* 40 um2 holds the mirror error near 3.5 %; with M9 it puts the mirror poles near 4.5 kHz
 XM7B1 n71 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM7B2 n72 d1 n71 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM7C d1 d1 n72 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58

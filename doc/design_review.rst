@@ -30,16 +30,17 @@ rows of ``signoff run`` in CI; every figure here is from schematics.
      - gain_db = gm/g_out from two AC runs at 1 mHz at the follower's operating point, output held
        through 1 F for gm and driven for g_out; the L = 1e18 H loop serves pm_deg and ugf_hz only;
        gmin = 1e-15.
-     - *review*: ota_ac on a stand-in (9.4 nS into 100 GOhm) must read 59.46 dB within 0.1 dB;
-       ota_ac at gmin 1e-15 and 1e-18 must agree within 0.1 dB.
+     - *review*: ota_ac on a stand-in (9.4 nS into 100 GOhm) reads 59.46 dB (expected 59.46);
+       ota_ac reads 75.153 dB at gmin 1e-15 and 75.157 dB at 1e-18: pass.
    * - R1.2
      - Transient figures below ngspice's default tolerances: 0.15 mV of harmonics and a 0.19 mV
        interferer at vout against reltol V + vntol of about 0.4 mV.
      - high
      - One options line at the circuit's scale for every bench; transient decks with a fixed
        20 us step and tmax; THD and tones from FFTs over whole periods after the settling window.
-     - *review*: thd and function with tolerances and step cut by 10 must move less than 5 %;
-       THD at 3 mV must fall more than 10 times below THD at 30 mV.
+     - *review*: with tolerances and step cut by 10, thd_pct moves from 0.02562 to 0.02562 and
+       rejection_db from 18.97 to 18.97 (below 0.1 %); THD falls from 0.0256 % at 30 mV to
+       0.00105 % at 3 mV: pass.
    * - R1.3
      - In power-down V1 to V3 float towards a rail, and after release V2 slews 0.8 V at
        (1 - m/2) It / 2C, about 46 ms against the 50 ms row.
@@ -75,7 +76,9 @@ rows of ``signoff run`` in CI; every figure here is from schematics.
        0.15 V and every saturated composite above 5 UT at ff_hot; pd opens stacked switches.
      - filter_ac prints the composite headroom (headroom_min_mv) at every corner: 187 mV at
        ff_hot against 148 mV (5 UT). *review*: the device listing of ibf.oplist at ff_hot and
-       ss_cold.
+       ss_cold flags about 1000 of 1206 devices: the members of bottom stacks, whose VDS is the
+       stack's share by design, the top devices of the composites and the off switches; it
+       holds no composite headroom figure.
    * - R2.5
      - A trim search that trusts the nominal LSB or clamps silently lands 1 to 2 LSB off near the
        ends of the range.
@@ -99,13 +102,16 @@ rows of ``signoff run`` in CI; every figure here is from schematics.
      - high
      - One [spice] options line: gmin 1e-15, abstol 1e-15, chgtol 1e-18, vntol 1e-9,
        reltol 1e-4.
-     - *review*: dac and ota_ac with default options and with the options line.
+     - *review*: with default options ota_ac reads 71.9 dB instead of 75.2 dB, and the dac
+       ratio_0 0.795 instead of 0.752 with a DNL of 0.47 LSB instead of 0.002: the options line
+       is needed, and every bench has it.
    * - R3.4
      - CI time breaks if the trim tones are transients.
      - medium
      - Tones by .ac in one ngspice session a sample, codes changed by alter; transients only in
        function, thd, startup and power.
-     - *review*: CPU time of each bench at tt (doc/review_runs.rst).
+     - *review*: CPU time of each bench at tt (doc/review_runs.rst): 7 s (noise) to 323 s (thd);
+       the whole sign-off run took 6900 CPU seconds on schematics.
    * - R3.5
      - The DR stretch does not close with the plan's numbers, and a plain tanh model would
        report a DR that the circuit lacks.

@@ -2,6 +2,7 @@
 """Design review runs"""
 
 import argparse
+import json
 import os
 import re
 import shutil
@@ -59,9 +60,18 @@ def variant_deck(bench, name, edit):
     return {**keys, "deck": f'"{path}"'}
 
 
-def simulate(config, bench, corner="tt", at=None):
-    """Run one bench at one corner; return its figures and the CPU seconds it took."""
+def simulate(config, bench, corner="tt", at=None, tolerate=False):
+    """Run one bench at one corner; return its figures and the CPU seconds it took.
+
+    A run that finished before is read back from its record instead of run again. With
+    tolerate, a run that prints no figures returns {"failed": its message} instead of stopping.
+    """
     out = WORK / "out" / f"{Path(config).stem}.{bench}.{corner}{'.' + at if at else ''}"
+    record = out.with_name(out.name + ".json")
+    if record.is_file():
+        saved = json.loads(record.read_text())
+        print(f"review: {bench} at {corner} from {record}", flush=True)
+        return saved["figures"], saved["cpu"]
     out.parent.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0", "-j", "1",
                "--out", str(out)] + (["--at", at] if at else [])
@@ -71,17 +81,28 @@ def simulate(config, bench, corner="tt", at=None):
     # Wait for this child alone, so that its rusage covers its own simulations
     process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     output = process.stdout.read()
-    _, _, usage = os.wait4(process.pid, 0)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     line = output.splitlines()[0] if output else ""
-    match = FIGURES.match(line)
+
     # A row that the variant misses makes signoff exit 1: only a run without figures fails here
-    if not match or "=" not in match.group(3):
-        raise SystemExit(f"review: {bench} at {corner} failed: {output.strip()[-300:]}")
+    match = FIGURES.match(line)
     figures = {}
-    for item in match.group(3).split(", "):
-        key, _, number = item.partition("=")
-        figures[key] = float(number)
+    for item in (match.group(3).split(", ") if match else []):
+        key, equals, number = item.partition("=")
+        try:
+            figures[key] = float(number)
+        except ValueError:
+            figures = {}
+            break
+    if not figures:
+        message = output.strip()[-400:]
+        if not tolerate:
+            raise SystemExit(f"review: {bench} at {corner} failed: {message}")
+        reason = re.search(r"failed: (.*?)(; see |$)", message, re.S)
+        figures = {"failed": (reason.group(1) if reason else message).strip()}
+    record.write_text(json.dumps({"figures": figures, "cpu": cpu}))
     print(f"review:   {line[:160]}  ({cpu:.0f} s CPU, {time.monotonic() - start:.0f} s)", flush=True)
     return figures, cpu
 
@@ -114,7 +135,9 @@ def rows(workers):
     classic_config = configuration("classic", benches=[project_bench("ota_ac")], cells={"ibf_ota": str(classic)})
     default_config = configuration("default", options="", benches=[project_bench("ota_ac"), project_bench("dac")])
     thd_fine = variant_deck("thd", "thd_fine", lambda text: text.replace("tran 20u 250m 0 20u", "tran 2u 250m 0 2u"))
-    function_fine = {**project_bench("function"), "command": '"python3 -m ibf.bench function --step 2e-6"'}
+    function_fine = {**project_bench("function"), "command": '"python3 -m ibf.bench function --step 2e-6"',
+                     "minutes": "150"}
+    thd_fine["minutes"] = "150"
     fine_config = configuration("fine", options=TIGHTER, benches=[thd_fine, function_fine])
     unclamped = WORK / "ibf_filter_unclamped.spice"
     unclamped.write_text(re.sub(r"(?m)^(XCL\d \S+) pd ", r"\1 vss ", (ROOT / "ip/ibf_filter.spice").read_text()))
@@ -129,7 +152,8 @@ def rows(workers):
             "dac": (base, "dac"), "dac_default": (default_config, "dac"),
             "dac_ff27": (base, "dac", "ff_hot", "temp=27"), "dac_ff11": (base, "dac", "ff_hot", "vdd=1.1"),
             "startup_tt": (base, "startup", "tt"), "startup_ss": (base, "startup", "ss_cold"),
-            "open_tt": (open_config, "startup", "tt"), "open_ss": (open_config, "startup", "ss_cold")}
+            "open_tt": (open_config, "startup", "tt", None, True),
+            "open_ss": (open_config, "startup", "ss_cold", None, True)}
     done = dict(zip(jobs, [figures for figures, _ in run_all(list(jobs.values()), workers)]))
 
     # R1.1 stand-in and gmin
@@ -178,8 +202,9 @@ def rows(workers):
     # R1.3 start-up with and without the clamps
     for corner, tag in (("tt", "tt"), ("ss_cold", "ss")):
         clamped, bare = done[f"startup_{tag}"], done[f"open_{tag}"]
+        without = f"{bare['settle_ms']:.1f}" if "settle_ms" in bare else bare["failed"]
         results.append(("R1.3", f"startup with and without the pd clamps, {corner}",
-                        f"settle_ms = {clamped['settle_ms']:.1f} and {bare['settle_ms']:.1f}",
+                        f"settle_ms = {clamped['settle_ms']:.1f} with the clamps; without: {without}",
                         clamped["settle_ms"] <= 50))
 
     # R2.3 device listing

@@ -76,7 +76,8 @@ On a fresh machine with the tools below, from the project's root:
 | `make test` | runs the unit tests of the measurement code |
 
 `make build` rebuilds the generated netlists and the gm/ID tables, `make signoff` runs the whole
-sign-off, and `make review` repeats the runs of the design review once (about an hour).
+sign-off, and `make review` repeats the runs of the design review (about 50 minutes with five simulations side
+by side) and writes doc/review_runs.rst.
 
 The project needs `signoff`, the sign-off command installed on the design machines, with
 ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS`

@@ -15,3 +15,5 @@ The half unit is now the unit with a bottom stack of ten devices instead of five
 of a unit, converges in power-down at every corner, and sits in the always-on fixed branch, so its
 error lifts every code by about 0.01 unit and leaves the steps and the DNL alone. The DAC has 900
 MOSFETs, and the dac bench takes 27 s at tt.
+
+The figures here come from schematic runs of the bench named, through `signoff sim` at the corner named.

@@ -6,3 +6,5 @@ and 1.3 V. That is more than the whole dump budget.
 
 The fix is to draw every logic device at 0.42/20 (15 pA off at ff_hot). The static trim needs
 no speed from them. The logic then draws 0.22 nA at ff_hot and 1.3 pA at tt (dac bench, logic_pa).
+
+The figures here come from schematic runs of the bench named, through `signoff sim` at the corner named.

@@ -9,3 +9,5 @@ the power-down current.
 The fix is to steer every branch to the dump diode in pd (off = not b or pd, and a pd-gated dump
 switch on the fixed branch), so that no node floats. The bench now also runs the pd point straight
 after the code sweep. Check each dac log for "Transient op" after a change.
+
+The figures here come from schematic runs of the bench named, through `signoff sim` at the corner named.

@@ -11,3 +11,5 @@ The benches now reach power-down by a transient instead of an operating point. s
 pd after 10 ms in power-down entered from normal operation, and starts twice more from power-on
 (every node at 0 V, V1 to V3 at 0 V or at vdd) with pd high for the first millisecond. function
 starts from power-on in the same way. The benches reject any log that mentions a transient op.
+
+The figures here come from schematic runs of the bench named, through `signoff sim` at the corner named.

@@ -10,3 +10,5 @@ alters the five bit sources (never a reset, so the mismatch draw holds) and read
 and the first code is measured again at the end: a different reading fails the run. Fine sweeps
 run only at the trimmed code and at code 16. ngspice's `ac lin 2 f1 f2` returns one point, so the
 tones come from `ac lin 3` and its two ends.
+
+The figures here come from schematic runs of the bench named, through `signoff sim` at the corner named.

@@ -4,12 +4,12 @@ CONFIG := signoff/illbeatfilter.toml
 PYTHON := python3
 GENERATED := ip/ibf_caps.spice ip/ibf_trim_dac.spice
 
-.PHONY: all build netlists gmid test filter signoff review cpu clean
+.PHONY: all build netlists layout layout-plot gmid test filter signoff review crossings cpu clean deps
 
 all: build test
 
 # Rebuild every generated netlist and check it against the committed one
-build: netlists gmid
+build: netlists layout gmid
 
 netlists:
 	@mkdir -p build/gen
@@ -20,15 +20,28 @@ netlists:
 		echo "make: $$file matches its generator"; \
 	done
 
+# Draw the OTA
+layout: deps
+	@mkdir -p build/layout
+	$(PYTHON) layout/ibf_ota.py --output build/layout/ibf_ota.gds
+
+# Picture of the drawn OTA for the documents
+layout-plot: layout
+	$(PYTHON) layout/plot_layout.py build/layout/ibf_ota.gds --output doc/plots/ibf_ota_layout.png
+
 # Sizing tables from the kit's models
-gmid:
+gmid: deps
 	$(PYTHON) -m ibf.gmid --out build/gmid --jobs 2
 
-test:
+# Install the Python packages the project imports
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 # The main job: the whole filter at typical, its figures printed
-filter:
+filter: deps layout
 	signoff sim $(CONFIG) filter_ac --corner tt --samples 0
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 	signoff sim $(CONFIG) function --corner tt --samples 0
@@ -39,6 +52,10 @@ signoff:
 # Runs of the design review table, once, outside CI
 review:
 	$(PYTHON) scripts/review_runs.py
+
+# Crossings of the corners, once, outside CI
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 # CPU time of each bench at typical
 cpu:

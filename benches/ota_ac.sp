@@ -44,12 +44,6 @@ Vhold hold 0 0 ac 0
 
 .control
 op
-let i_pair_pa = 1e12*@m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
-let i_load_pa = 1e12*@m.xota.xm7c.msky130_fd_pr__nfet_01v8_lvt[id]
-let i_load2_pa = 1e12*@m.xota.xm8c.msky130_fd_pr__nfet_01v8_lvt[id]
-let i_shunt_pa = 1e12*@m.xota.xm5c.msky130_fd_pr__nfet_01v8_lvt[id]
-let load_share = i_load_pa/i_pair_pa
-print i_pair_pa i_load_pa i_load2_pa i_shunt_pa load_share
 
 * gm: input driven, output held
 alter Vcmsrc acmag=1
@@ -65,6 +59,15 @@ let gout_ps = 1e12*abs(i(Vhold))
 print gout_ps
 let gain_db = 20*log10(ac1.gm_ns*1e3/gout_ps)
 print gain_db
+
+* transconductance phase, output held: where it lags 45 deg stands for the mirror poles
+alter Vhold acmag=0
+alter Vcmsrc acmag=1
+ac dec 40 10 1meg
+let gm_phase = cph(i(Vhold))
+let gm_lag_deg = 180/pi*(gm_phase[0] - gm_phase)
+meas ac gm_pole_hz when gm_lag_deg=45
+alter Vcmsrc acmag=0
 
 * loop gain of the follower with the hold removed
 alter Vhold acmag=0

@@ -4,7 +4,7 @@ CONFIG := signoff/illbeatfilter.toml
 PYTHON := python3
 GENERATED := ip/ibf_caps.spice ip/ibf_trim_dac.spice
 
-.PHONY: all build netlists layout layout-plot gmid test filter signoff review crossings cpu clean deps
+.PHONY: all build netlists layout layout-plot gmid test filter signoff review layout-review crossings cpu clean deps
 
 all: build test
 
@@ -52,6 +52,10 @@ signoff:
 # Runs of the design review table, once, outside CI
 review:
 	$(PYTHON) scripts/review_runs.py
+
+# Wiring and phase of the drawn OTA, DC-gain spread, once, outside CI
+layout-review: layout
+	$(PYTHON) scripts/layout_review.py
 
 # Crossings of the corners, once, outside CI
 crossings:

@@ -311,6 +311,7 @@ STARTUP_STOP_S = 80e-3
 STARTUP_BAND_V = 1e-3
 STARTUP_PD_S = (1e-4, 10e-3)
 POWER_ON_RELEASE_S = 1e-3
+VBP_SHARE = 0.99
 
 
 def pd_pulse(corner, start, stop):
@@ -324,15 +325,44 @@ def power_on(volts):
     return "\n.ic " + " ".join(f"v(xdut.{node})={volts:g}" for node in ("v1", "v2", "vout")) + "\n"
 
 
-def settle_time(time, value, release, band):
+def settle_time(time, value, release, band, what="the output"):
     """Time from release until the record stays within band of its final level."""
     final = value[-1]
     outside = np.nonzero(np.abs(value - final) > band)[0]
     last = time[outside[-1] + 1] if outside.size else time[0]
     if time[-1] - last < 0.2 * (time[-1] - release):
-        raise BenchError(f"not settled: the output left the {band * 1e3:g} mV band at {last * 1e3:.2f} ms "
+        raise BenchError(f"not settled: {what} left the {band * 1e3:g} mV band at {last * 1e3:.2f} ms "
                          f"of a {time[-1] * 1e3:.0f} ms record")
     return max(0.0, last - release)
+
+
+def vbp_settle_time(time, vbp, vdd, release, stop, share=VBP_SHARE):
+    """Time from release until vbp stays within (1 - share) of its final level below vdd.
+
+    The level is vdd - vbp, the gate drive of the bias master and of every tail: it starts near
+    0 V in power-down, so the band is also (1 - share) of the step. The record must run to stop,
+    since its last sample stands for the final level.
+    """
+    time = np.asarray(time, dtype=float)
+    vbp = np.asarray(vbp, dtype=float)
+
+    # Refuse a garbled or cut record
+    if time.ndim != 1 or time.shape != vbp.shape or time.size < 3:
+        raise BenchError(f"vbp record of {vbp.size} values against {time.size} times")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vbp))):
+        raise BenchError("vbp record holds values that are not numbers")
+    if np.any(np.diff(time) <= 0):
+        raise BenchError("vbp record: time does not increase")
+    if time[-1] < stop * (1 - 1e-6) or time[0] > release:
+        raise BenchError(f"vbp record runs from {time[0] * 1e3:g} to {time[-1] * 1e3:g} ms, "
+                         f"not from before the release at {release * 1e3:g} ms to {stop * 1e3:g} ms")
+
+    # Settle the gate drive within its band
+    drive = vdd - vbp
+    final = drive[-1]
+    if not final > 0:
+        raise BenchError(f"vbp ends at {vbp[-1]:.4g} V, not below vdd = {vdd:g} V: the bias did not start")
+    return settle_time(time, drive, release, (1 - share) * final, "vbp")
 
 
 def bench_startup(corner):
@@ -342,6 +372,7 @@ def bench_startup(corner):
     nodes are held only by leakage), so the power-down state is reached by a transient instead.
     """
     figures = {}
+    vbp_settle = []
     cases = {"pd": (pd_pulse(corner, *STARTUP_PD_S), "", STARTUP_PD_S[1], ""),
              "low": (pd_pulse(corner, 0, POWER_ON_RELEASE_S), power_on(0.0), POWER_ON_RELEASE_S, "uic"),
              "high": (pd_pulse(corner, 0, POWER_ON_RELEASE_S), power_on(corner.vdd), POWER_ON_RELEASE_S,
@@ -351,12 +382,17 @@ def bench_startup(corner):
         name = f"startup_{case}"
         control = ["set wr_singlescale", "set wr_vecnames",
                    f"tran {corner.step:g} {STARTUP_STOP_S:g} 0 {corner.step:g} {mode}".strip(),
-                   f"wrdata {name}.txt v(vout)"]
+                   f"wrdata {name}.txt v(vout) v(xdut.vbp)"]
         run_deck(corner, name, body, control)
-        table = read_table(corner.folder / f"{name}.txt", ["v(vout)"])
+        table = read_table(corner.folder / f"{name}.txt", ["v(vout)", "v(xdut.vbp)"])
         figures[f"settle_{case}_ms"] = 1e3 * settle_time(table["time"], table["v(vout)"].real, release,
                                                          STARTUP_BAND_V)
+        vbp_settle.append(1e3 * vbp_settle_time(table["time"].real, table["v(xdut.vbp)"].real, corner.vdd,
+                                                release, STARTUP_STOP_S))
     figures["settle_ms"] = max(figures.values())
+
+    # Add the bias settling (R4.4), the slowest of the three releases
+    figures["vbp_settle_ms"] = max(vbp_settle)
     return figures
 
 

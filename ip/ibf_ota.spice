@@ -27,8 +27,11 @@ XM13cC tail vbp t13c4 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd
 
 * input pair, n-well on the common source (no body effect)
 * W/L = 1 keeps both in weak inversion; L = 10 keeps VSG >= 0 at ff_hot; 100 um2 for offset and 1/f
-XM1 d1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM2 d2 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* each split into two 5/10 fingers, drawn common-centroid (M1a M2a M2b M1b)
+XM1a d1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM1b d1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2a d2 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2b d2 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * M14, It into the M3/M4 diodes: same composite as the tail, so m tracks over code and temperature
 XM14aB1 t14a1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -72,7 +75,8 @@ XM6B2 n62 shunt n61 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=
 XM6C d2 shunt n62 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * M7, M8 load diodes at (1 - m) It/2
-* 40 um2 holds the mirror error near 3.5 %; with M9 it puts the mirror poles near 4.5 kHz
+* 40 um2 holds the mirror error near 3.5 %; with M9 and the drawn wiring the transconductance
+* lags 45 deg at 3.6 to 3.8 kHz (ota_ac gm_pole_hz, extracted OTA, ss_cold to ff_hot)
 XM7B1 n71 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM7B2 n72 d1 n71 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM7C d1 d1 n72 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -96,12 +100,5 @@ XM11C fold fold p112 vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725
 XM12B1 p121 fold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM12B2 p122 fold p121 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM12C out fold p122 vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-
-* estimated wire loads
-Cw_d1 d1 vss 10f
-Cw_d2 d2 vss 10f
-Cw_fold fold vss 10f
-Cw_shunt shunt vss 10f
-Cw_tail tail vss 10f
 
 .ends ibf_ota

@@ -18,6 +18,14 @@ WORK = Path("build/review")
 TIGHT = "gmin=1e-15 abstol=1e-15 chgtol=1e-18 vntol=1e-9 reltol=1e-4"
 TIGHTER = "gmin=1e-16 abstol=1e-16 chgtol=1e-19 vntol=1e-10 reltol=1e-5"
 FIGURES = re.compile(r"^(\w+) (\S+)(?: [^:]*)?: (.*)$")
+PROBES = """let i_pair_pa = 1e12*(@m.xota.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xota.xm1b.msky130_fd_pr__pfet_01v8_lvt[id])
+let i_load_pa = 1e12*@m.xota.xm7c.msky130_fd_pr__nfet_01v8_lvt[id]
+let i_load2_pa = 1e12*@m.xota.xm8c.msky130_fd_pr__nfet_01v8_lvt[id]
+let i_shunt_pa = 1e12*@m.xota.xm5c.msky130_fd_pr__nfet_01v8_lvt[id]
+let load_share = i_load_pa/i_pair_pa
+print i_pair_pa i_load_pa i_load2_pa i_shunt_pa load_share
+"""
+KEPT_SECTIONS = ("Crossings", "Layout review runs")
 STANDIN = """* ibf_ota stand-in: 9.4 nS into 100 GOhm
 .subckt ibf_ota inp inn out vbp vdd vss
 Gota vss out inp inn 9.4n
@@ -117,22 +125,21 @@ def run_all(jobs, workers):
 def rows(workers):
     """Every review run: (finding, what was run, figures compared, verdict)."""
     WORK.mkdir(parents=True, exist_ok=True)
-    base = configuration("base", benches=[project_bench(name) for name in
-                                          ("ota_ac", "dac", "thd", "startup", "function")])
+    # Probe the branch currents by device name, which only a schematic keeps
+    probed = variant_deck("ota_ac", "ota_ac_probed", lambda text: text.replace("\nop\n", "\nop\n" + PROBES, 1))
+    base = configuration("base", benches=[probed] + [project_bench(name) for name in
+                                                     ("dac", "thd", "startup", "function")])
 
     # Variant circuits and configurations
     standin = WORK / "ota_standin.spice"
     standin.write_text(STANDIN)
-    deck = variant_deck("ota_ac", "ota_ac_standin",
-                        lambda text: "\n".join(line for line in text.splitlines()
-                                               if "@m." not in line and "i_pair_pa i_load_pa" not in line
-                                               and "load_share" not in line) + "\n")
+    deck = project_bench("ota_ac")
     standin_config = configuration("standin", benches=[deck], cells={"ibf_ota": str(standin)})
     gmin_config = configuration("gmin18", options=TIGHT.replace("gmin=1e-15", "gmin=1e-18"),
                                 benches=[project_bench("ota_ac")])
     classic = WORK / "ibf_ota_classic.spice"
     classic.write_text(re.sub(r"(?m)^(XM[56]C) d[12] ", r"\1 vdd ", (ROOT / "ip/ibf_ota.spice").read_text()))
-    classic_config = configuration("classic", benches=[project_bench("ota_ac")], cells={"ibf_ota": str(classic)})
+    classic_config = configuration("classic", benches=[probed], cells={"ibf_ota": str(classic)})
     default_config = configuration("default", options="", benches=[project_bench("ota_ac"), project_bench("dac")])
     thd_fine = variant_deck("thd", "thd_fine", lambda text: text.replace("tran 20u 250m 0 20u", "tran 2u 250m 0 2u"))
     function_fine = {**project_bench("function"), "command": '"python3 -m ibf.bench function --step 2e-6"',
@@ -229,6 +236,23 @@ def cpu_rows(workers):
     return [(bench, cpu) for bench, (_, cpu) in zip(benches, results)]
 
 
+def section_pattern(title):
+    """A section of an RST document with a dash underline, up to the next section or the end."""
+    return re.compile(rf"(?ms)^{re.escape(title)}\n-{{{len(title)}}}\n.*?(?=^\S[^\n]*\n[-=]{{3,}}\n|\Z)")
+
+
+def replace_section(path, title, lines):
+    """Put a section into a document, in place of its old one or at its end."""
+    text = path.read_text() if path.is_file() else ""
+    block = "\n".join(lines) + "\n"
+    pattern = section_pattern(title)
+    if pattern.search(text):
+        text = pattern.sub(lambda _: block + "\n", text, count=1).rstrip("\n") + "\n"
+    else:
+        text = (text.rstrip("\n") + "\n\n" if text.strip() else "") + block
+    path.write_text(text)
+
+
 def rst_table(header, body):
     widths = [max(len(str(row[index])) for row in [header] + body) for index in range(len(header))]
     rule = " ".join("=" * width for width in widths)
@@ -259,6 +283,13 @@ def main():
                   "One ``signoff sim`` run of each bench at tt on one thread, no mismatch samples, with",
                   "user and system time of the whole process tree.", ""]
         lines += rst_table(("bench", "CPU s"), [(bench, f"{cpu:.0f}") for bench, cpu in table])
+
+    # Keep the sections that other scripts write
+    old = args.output.read_text() if args.output.is_file() else ""
+    for title in KEPT_SECTIONS:
+        kept = section_pattern(title).search(old)
+        if kept:
+            lines += [""] + kept.group(0).rstrip("\n").splitlines()
     args.output.write_text("\n".join(lines) + "\n")
     print(f"review: wrote {args.output}")
 

@@ -118,3 +118,40 @@ def test_noise_contributions_need_device_rows(tmp_path):
     rows = post.noise_contributions(tmp_path)
     assert [name for _, name in rows] == ["m.xdut.xd.xm9b1.msky130_fd_pr__nfet_01v8_lvt",
                                           "m.xdut.xa.xm1.msky130_fd_pr__pfet_01v8_lvt"]
+
+
+def vbp_release(time, vdd, release, tau):
+    """vbp pulled to vdd until release, then falling to vdd - 0.35 V with one time constant."""
+    drive = 0.35 * (1 - np.exp(-(time - release).clip(0) / tau))
+    return vdd - drive
+
+
+def test_vbp_settle_time_reads_99_percent_of_the_gate_drive():
+    time = np.linspace(0, 0.08, 8001)
+    vbp = vbp_release(time, 1.2, 0.01, 0.003)
+    settle = bench.vbp_settle_time(time, vbp, 1.2, 0.01, 0.08)
+    # a step with 3 ms reaches 99 % after 3 ms * ln(100)
+    assert settle == pytest.approx(0.003 * math.log(100), rel=0.01)
+
+
+def test_vbp_settle_time_refuses_a_cut_record():
+    time = np.linspace(0, 0.03, 3001)
+    vbp = vbp_release(time, 1.2, 0.01, 0.003)
+    with pytest.raises(bench.BenchError):
+        bench.vbp_settle_time(time, vbp, 1.2, 0.01, 0.08)
+
+
+def test_vbp_settle_time_refuses_a_garbled_record():
+    time = np.linspace(0, 0.08, 8001)
+    vbp = vbp_release(time, 1.2, 0.01, 0.003)
+    vbp[4000] = np.nan
+    with pytest.raises(bench.BenchError):
+        bench.vbp_settle_time(time, vbp, 1.2, 0.01, 0.08)
+    with pytest.raises(bench.BenchError):
+        bench.vbp_settle_time(time[::-1], vbp_release(time, 1.2, 0.01, 0.003), 1.2, 0.01, 0.08)
+
+
+def test_vbp_settle_time_refuses_a_bias_that_never_starts():
+    time = np.linspace(0, 0.08, 8001)
+    with pytest.raises(bench.BenchError):
+        bench.vbp_settle_time(time, np.full_like(time, 1.2), 1.2, 0.01, 0.08)

@@ -68,22 +68,29 @@ from 5 to 27 (trim bench, schematic).
 
 ## Quick start
 
-On a fresh machine with the tools below, from the project's root:
+You need, beforehand, the tools of the design machines: the SKY130 kit under `$PDK_ROOT`
+(`$PDK_ROOT/sky130A`), `signoff` (the sign-off command), ngspice 45, Magic, netgen and KLayout
+(which `signoff` drives for extraction, LVS and DRC), GNU make, and Python 3.11 with pip. Each of
+the two commands below installs the Python packages it imports (numpy, matplotlib, pytest, gdstk,
+from `requirements.txt`) before it runs, so they work in a clean clone with an empty HOME or in a
+fresh virtual environment. From the project's root:
 
 | command | what it does |
 |---|---|
-| `make filter` | runs the whole filter at typical (AC response, production trim, the 10 Hz + 300 Hz function test) and prints its figures |
+| `make filter` | draws the OTA, then runs the whole filter at typical with four extracted OTAs (AC response, production trim, the 10 Hz + 300 Hz function test) and prints its figures |
 | `make test` | runs the unit tests of the measurement code |
 
-`make build` rebuilds the generated netlists and the gm/ID tables, `make signoff` runs the whole
-sign-off, and `make review` repeats the runs of the design review (about 50 minutes with five simulations side
-by side) and writes doc/review_runs.rst.
+`make build` rebuilds the generated netlists, the OTA's layout (build/layout/ibf_ota.gds) and the
+gm/ID tables, and `make signoff` runs the whole sign-off of the filter. Runs that are made once,
+outside CI, and recorded in doc/review_runs.rst: `make review` repeats the runs of the design
+review (about 50 minutes with five simulations side by side), `make crossings` runs each block's
+shortest bench at the crossings of the corners (about 10 minutes), and `make layout-review`
+compares the OTA's schematic with its extraction and reports the DC-gain spread over mismatch.
 
-The project needs `signoff`, the sign-off command installed on the design machines, with
-ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS`
-is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
-CI (`.ci/run`) installs the Python packages, builds, runs the tests, runs `signoff run` on every
-configuration in `signoff/`, and prints `signoff/pending`.
+Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`. CI (`.ci/run`) installs the Python
+packages, builds, runs the tests, runs `signoff run` on every configuration in `signoff/`, and
+prints `signoff/pending`.
 
 ## Pins
 
@@ -110,11 +117,14 @@ output offset is not trimmed.
 | folder | contents |
 |---|---|
 | ip/ | one block a file: ibf_ota, ibf_bias and ibf_filter by hand; ibf_trim_dac and ibf_caps typed out by the generators beside them |
+| layout/ | the OTA's layout script (gdstk) and the script that draws its picture from the GDS |
 | benches/ | plain ngspice decks of the sign-off benches |
 | ibf/ | measurement code (waveform reader, cutoff, peaking, THD, noise, trim search), the command benches, the gm/ID sweep and the operating-point listing |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the filter, and the drawn OTA on its own), the locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners, run by `make crossings` |
+| scripts/ | the review, crossing and layout-review runs, the response plot |
 | doc/ | design review, review runs, notes on design failures, plots |
-| tests/ | unit tests; tests/cases holds the inputs the project writes itself |
+| tests/ | unit tests; tests/cases holds the inputs the project writes itself, tests/faults the planted faults |
 
-Python 3.11 with numpy, matplotlib and pytest runs the measurement code; `requirements.txt` lists
-them.
+Python 3.11 with numpy, matplotlib and pytest runs the measurement code, and gdstk draws the
+layout; `requirements.txt` lists them.

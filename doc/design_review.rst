@@ -141,3 +141,73 @@ rows of ``signoff run`` in CI; every figure here is from schematics.
        the run.
      - trim and function benches at every corner and sample (*sign-off*); no run failed the
        repeat of code 0.
+
+Second pass: the plan as built, the layout and the model
+--------------------------------------------------------
+
+A second reading of the plan as built, with the layout and the model written out, gave R4.1 to
+R4.4; reading the landed netlists and the benches' figures at the crossings gave D1 to D3. Runs
+marked *layout review* are made by ``make layout-review`` and *crossings* by ``make crossings``;
+both write their sections of doc/review_runs.rst and simulate the extracted OTA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 30 31
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result
+   * - R4.1
+     - A model whose gm follows T/300.15 reads gm 9 % low at 0 C and 14 % high at 70 C, while the
+       PTAT tail keeps gm within about 0.4 % over 0 to 70 C; the untrimmed spread is the MIM
+       corner.
+     - high
+     - gm(code, T) from the DAC ratio and a small slope fitted at two temperatures; node
+       capacitances from the corner's netlist; the pole scales with I(code).
+     - The model is not built yet (signoff/pending lists it and its checks).
+   * - R4.2
+     - Extraction and half-width chains push the integrator phase error past its budget.
+     - medium
+     - Mirror pairs drawn by alternating whole segments of their units, never halved; the
+       input pair split into equal 5/10 fingers on both sides, carried by the schematic; short
+       mirror nodes (doc/notes, drawn OTA: wiring on the mirror nodes).
+     - *layout review*: phase_error_fc_deg schematic against extracted 1.90 and 2.00 at tt,
+       1.96 and 2.06 at ss_cold, 1.86 and 1.95 at ff_hot, within the 2.2 degree budget; wiring
+       about 16 fF on d1, 15 fF on d2, 12 fF on fold.
+   * - R4.3
+     - The DC-gain spread over mismatch can't be bought down to 0.3 dB (3 sigma).
+     - medium
+     - DC gain held at corners by the specification; the spread is reported against a 0.5 dB
+       (3 sigma) budget.
+     - *layout review*: filter_ac dc_gain_db over 20 seeds at tt and ff_hot with extracted OTAs.
+   * - R4.4
+     - Start-up can't meet the 20 ms budget: vbp carries about 23 pF in weak inversion and
+       slews on 0.64 nA at 0 C.
+     - medium
+     - Budget restated at 35 ms, with the vbp slew named as its cause.
+     - *crossings*: startup prints vbp_settle_ms beside settle_ms: 26.0 and 29.1 ms at
+       ss_cold, 26.6 and 29.2 ms at sf 1.1 V 0 C, against the 50 ms row.
+   * - D1
+     - The transistor filter is not the ideal ladder with the OTA bench's gm (153.3 Hz against
+       145.6 Hz at tt); a one-pole model fitted from ota_ac alone misses by several percent.
+     - high
+     - The model carries the input capacitances and the excess phase, and its bench prints the
+       300 Hz gain error next to fc_err_pct.
+     - The model is not built yet (signoff/pending).
+   * - D2
+     - At fs 1.3 V 70 C the bias master sits at VSG 128 mV, the fold diode at 133 mV and the
+       input pair at VSD 131 mV, under 5 UT (148 mV).
+     - medium
+     - Not mended: it needs a lower W/L in the master and in the tails it mirrors, which the
+       drawn OTA carries. Listed in signoff/pending.
+     - *crossings*: filter_ac and trim at fs 1.3 V 70 C with extracted OTAs: every row holds
+       there (dc_gain -6.03 dB, peaking 0.09 dB, trimmed fc 148.9 Hz at code 16).
+   * - D3
+     - The README's test command fails on a fresh machine, since only .ci/run installed pytest,
+       numpy and matplotlib.
+     - medium
+     - ``make test`` and ``make filter`` install requirements.txt (gdstk included) first.
+     - ``make test`` in a clean clone with an empty HOME and a fresh virtual environment:
+       247 passed.

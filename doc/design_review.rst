@@ -181,7 +181,9 @@ both write their sections of doc/review_runs.rst and simulate the extracted OTA.
      - medium
      - DC gain held at corners by the specification; the spread is reported against a 0.5 dB
        (3 sigma) budget.
-     - *layout review*: filter_ac dc_gain_db over 20 seeds at tt and ff_hot with extracted OTAs.
+     - *layout review*: filter_ac dc_gain_db over 20 seeds with extracted OTAs: sigma 0.167 dB
+       (3 sigma 0.501 dB) at tt, just over the budget, and 0.151 dB (0.453 dB) at ff_hot;
+       every sample lies within the row's -6.5 to -5.5 dB. Listed in signoff/pending.
    * - R4.4
      - Start-up can't meet the 20 ms budget: vbp carries about 23 pF in weak inversion and
        slews on 0.64 nA at 0 C.

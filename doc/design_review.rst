@@ -213,3 +213,46 @@ both write their sections of doc/review_runs.rst and simulate the extracted OTA.
      - ``make test`` and ``make filter`` install requirements.txt (gdstk included) first.
      - ``make test`` in a clean clone with an empty HOME and a fresh virtual environment:
        247 passed.
+
+Third pass: the changed numbers and the drawn OTA
+-------------------------------------------------
+
+One reviewer, given only the requirements and the plan with its changed numbers (C 27 pF a node,
+It 2.1 nA, the bias master at It/3, the DAC unit and its half unit, power-down by transient, the
+drawn OTA), worked it through by hand and with the kit's model cards, and ran no simulations. No
+binding row fails at a locked corner by that reading; three budget and crossing cases follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 30 31
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result
+   * - R5.1
+     - The DC-gain spread over mismatch (3 sigma at most 0.5 dB) does not hold: the 40 um2
+       mirrors, the PMOS output pair at 6.7 % above all, give sigma(gm) near 4.6 % an OTA and
+       sigma(DC gain) near 0.28 dB by hand; 20 seeds bound sigma only to 0.23 dB at 95 %.
+     - medium
+     - Report the spread rather than buy it down (three times the mirror area would put the
+       mirror poles near 13 fc).
+     - *layout review*: sigma 0.167 dB at tt and 0.151 dB at ff_hot over 20 seeds (R4.3). A
+       200-sample run is not made yet; listed in signoff/pending with R4.3.
+   * - R5.2
+     - At ff_hot the MIM falls 11.5 % while the mirror-node capacitance hardly moves, so the
+       mirror poles fall relative to the trimmed fc: about 2.3 degrees of phase error predicted
+       against the 2.2 degree budget.
+     - medium
+     - Budget the phase error at ff_hot with the low MIM corner.
+     - *layout review*: ota_ac at ff_hot (its load is C3 at the corner's cap) reads 1.95 degrees
+       with the extracted OTA, 2.06 at ss_cold; the prediction is not borne out at code 16. The
+       trimmed code at ff_hot is not run through ota_ac yet.
+   * - R5.3
+     - The kit's skewed lvt sections shift the PMOS threshold by about 0.15 V: at fs 1.3 V 70 C
+       the input pair sits at VSD of about 4 UT, and a 30 mV input could bring THD near 1 %.
+     - medium
+     - Raise vcm or narrow the input range, if a run confirms it.
+     - *crossings*: at fs 1.3 V 70 C filter_ac reads the pair at VSD 131 mV with every row met
+       (D2). The thd bench has not run at that crossing yet; listed in signoff/pending.

@@ -30,19 +30,18 @@ Rpd pds pd 1k
 XDUT vin vout vcm iref b4 b3 b2 b1 b0 pd vdd 0 ibf_filter
 Cload vout 0 0.5p
 
-* signal at rest
+* signal at rest; pd asserted at 30 ms with a 1 us edge
 Vsig sig 0 {vcm}
-Vpd pds 0 0
+Vpd pds 0 pwl(0 0 30m 0 30.001m {vdd})
 
 .control
-tran 50u 30m 0 50u
+tran 50u 60m 0 50u
 meas tran ivdd avg i(Vdd) from=10m to=30m
 let power_nw = -1e9*ivdd*v(vdd)[0]
 print power_nw
-let vdd_level = v(vdd)[0]
-alter Vpd dc = $&vdd_level
-tran 50u 30m 0 50u
-meas tran ipd avg i(Vdd) from=10m to=30m
+
+* power-down current, reached by transient: a pd operating point of the extracted OTA fails
+meas tran ipd avg i(Vdd) from=45m to=60m
 let pd_na = -1e9*ipd
 print pd_na
 .endc

@@ -30,41 +30,53 @@ is 24 nS at It = 2.1 nA.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/illbeatfilter.toml` on this revision (the run that
-CI repeats on every landing), on schematic netlists: every block is transistors with junction areas
-and estimated wire loads, nothing is extracted yet. The corners are tt (1.2 V, 27 C), ss_cold
-(1.1 V, 0 C, caps high) and ff_hot (1.3 V, 70 C, caps low); mismatch rows take 20 fixed seeds at
-each corner. The run ends SIGNOFF OPEN: the Verilog-A model is not built yet, and signoff/pending
-lists it with everything else that is still open.
+Every figure below comes from `signoff run signoff/illbeatfilter.toml` in `.ci/run` on a clean clone
+of this revision (the run that CI repeats on every landing). The four OTAs are simulated from the
+extracted layout of ibf_ota (capacitance only); the trim DAC, the bias block, the capacitor arrays
+and the filter's wiring stay schematics with junction areas and estimated wire loads. signoff's own
+table labels such a run "on the schematic", since not every block is drawn; the status column
+below says "with extracted OTAs" instead. The corners are tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C,
+caps high) and ff_hot (1.3 V, 70 C, caps low); mismatch rows take 20 fixed seeds at each corner.
+The run ends SIGNOFF OPEN: the Verilog-A model is not built yet, and signoff/pending lists it with
+everything else that is still open. The drawn OTA passes its own configuration,
+`signoff/ibf_ota.toml`, with SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic,
+an LVS match of 70 devices and 6 ports, and 73.8 dB of gain at ss_cold against 60 dB.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| Main function at typical: after production trim, a 300 Hz interferer is rejected against a 10 Hz tone (transient) | at least 14 dB | 18.971 dB | tt | met on the schematic |
-| Main function at every corner: after production trim at 27 C, 300 Hz interferer rejection against 10 Hz (transient) | at least 14 dB | 18.398 dB | ff_hot | met on the schematic |
-| Cutoff after production trim, at 27 C, every process and supply corner | at least 144, at most 156 Hz | 151.03 Hz | tt temp=27 | met on the schematic |
-| Cutoff after production trim, at 27 C, every mismatch sample at every process and supply corner | at least 144, at most 156 Hz | 151.33 Hz | ff_hot temp=27 sample 6 | met on the schematic |
-| Passband peaking above the DC gain, every corner (with extracted OTAs once the OTA is drawn) | at most 1 dB | 0.11967 dB | ff_hot | met on the schematic |
-| DC gain, every corner (with extracted OTAs once the OTA is drawn) | at least -6.5, at most -5.5 dB | -6.0241 dB | ss_cold | met on the schematic |
-| OTA DC gain into its integrator load, every corner (extracted OTA once drawn) | at least 60 dB | 73.802 dB | ss_cold | met on the schematic |
-| OTA DC gain into its integrator load, every mismatch sample at every corner (extracted OTA once drawn) | at least 60 dB | 72.623 dB | ss_cold sample 19 | met on the schematic |
-| THD for a 10 Hz input of 30 mV amplitude, every corner | at most 1 % | 0.035378 % | ff_hot | met on the schematic |
-| Output noise integrated from 0.5 to 150 Hz, transistor .noise | at most 100 uVrms | 22.32 uVrms | tt | met on the schematic |
-| Supply power at 1.2 V and 27 C, bench reference current excluded, from a transient | at most 45 nW | 26.583 nW | tt | met on the schematic |
+| Main function at typical: after production trim, a 300 Hz interferer is rejected against a 10 Hz tone (transient) | at least 14 dB | 19.088 dB | tt | met with extracted OTAs |
+| Main function at every corner: after production trim at 27 C, 300 Hz interferer rejection against 10 Hz (transient) | at least 14 dB | 18.534 dB | ff_hot | met with extracted OTAs |
+| Cutoff after production trim, at 27 C, every process and supply corner | at least 144, at most 156 Hz | 148.88 Hz | ff_hot temp=27 | met with extracted OTAs |
+| Cutoff after production trim, at 27 C, every mismatch sample at every process and supply corner | at least 144, at most 156 Hz | 151.23 Hz | ff_hot temp=27 sample 6 | met with extracted OTAs |
+| Passband peaking above the DC gain, every corner (with extracted OTAs once the OTA is drawn) | at most 1 dB | 0.12143 dB | ff_hot | met with extracted OTAs |
+| DC gain, every corner (with extracted OTAs once the OTA is drawn) | at least -6.5, at most -5.5 dB | -6.0242 dB | ss_cold | met with extracted OTAs |
+| OTA DC gain into its integrator load, every corner (extracted OTA once drawn) | at least 60 dB | 73.761 dB | ss_cold | met with extracted OTAs |
+| OTA DC gain into its integrator load, every mismatch sample at every corner (extracted OTA once drawn) | at least 60 dB | 72.184 dB | ss_cold sample 12 | met with extracted OTAs |
+| THD for a 10 Hz input of 30 mV amplitude, every corner | at most 1 % | 0.04691 % | ff_hot | met with extracted OTAs |
+| Output noise integrated from 0.5 to 150 Hz, transistor .noise | at most 100 uVrms | 22.359 uVrms | tt | met with extracted OTAs |
+| Supply power at 1.2 V and 27 C, bench reference current excluded, from a transient | at most 45 nW | 26.583 nW | tt | met with extracted OTAs |
 | Verilog-A model cutoff against the transistors at the trimmed code, every corner (magnitude) | at most 3 % | - | - | not measured |
-| Stability: OTA phase margin as a unity-gain follower with its smallest integrator load, every corner | at least 60 deg | 87.761 deg | ff_hot | met on the schematic |
-| Start-up: from the release of power-down until the output stays within 1 mV of its settled level, every corner | at most 50 ms | 28.77 ms | ss_cold | met on the schematic |
+| Stability: OTA phase margin as a unity-gain follower with its smallest integrator load, every corner | at least 60 deg | 87.735 deg | ff_hot | met with extracted OTAs |
+| Start-up: from the release of power-down until the output stays within 1 mV of its settled level, every corner | at most 50 ms | 29.09 ms | ss_cold | met with extracted OTAs |
 | Dynamic range: rms input amplitude at 1% THD over the integrated rms output noise referred to the input (model) | at least 55 dB | - | - | not measured (stretch) |
-| Trimmed cutoff across 0 to 70 C against its 27 C value (magnitude) | at most 10 % | 4.0129 % | tt | met on the schematic (stretch) |
-| Cutoff error before trim (mid code), at 27 C, every corner (reported) | no limit | 2.2093 % | tt temp=27 | measured on the schematic (stretch) |
-| Cutoff error before trim, mean and 3 sigma over mismatch at 27 C (reported) | no limit | -5.6583 % | tt temp=27, 3sigma of 20 samples | measured on the schematic (stretch) |
-| Output offset from the common-mode level, untrimmed, every corner (reported) | no limit | 0.12978 mV | tt | measured on the schematic (stretch) |
-| Output offset, untrimmed: mean and 3 sigma over mismatch at typical (reported) | no limit | -4.838 mV | tt, 3sigma of 20 samples | measured on the schematic (stretch) |
+| Trimmed cutoff across 0 to 70 C against its 27 C value (magnitude) | at most 10 % | 4.0721 % | ss_cold | met with extracted OTAs (stretch) |
+| Cutoff error before trim (mid code), at 27 C, every corner (reported) | no limit | 1.8457 % | tt temp=27 | measured with extracted OTAs (stretch) |
+| Cutoff error before trim, mean and 3 sigma over mismatch at 27 C (reported) | no limit | -5.9295 % | tt temp=27, 3sigma of 20 samples | measured with extracted OTAs (stretch) |
+| Output offset from the common-mode level, untrimmed, every corner (reported) | no limit | 0.13031 mV | tt | measured with extracted OTAs (stretch) |
+| Output offset, untrimmed: mean and 3 sigma over mismatch at typical (reported) | no limit | -5.9133 mV | tt, 3sigma of 20 samples | measured with extracted OTAs (stretch) |
 
 ![Filter response after trim](doc/plots/filter_response.png)
 
 At 27 C the untrimmed cutoff (code 16) is 153 Hz at tt, 137 Hz at ss_cold and 173 Hz at ff_hot,
 and the trim brings each to 149 to 151 Hz with codes 15, 22 and 7; over mismatch the codes run
-from 5 to 27 (trim bench, schematic).
+from 5 to 27. The plot and these figures come from the trim bench on schematics, before the OTA
+was drawn, and have not been made again with the extracted OTAs.
+
+![The drawn OTA, from build/layout/ibf_ota.gds](doc/plots/ibf_ota_layout.png)
+
+The OTA is drawn by layout/ibf_ota.py (88 x 107 um): the input pair as four 5/10 fingers in
+common centroid with dummies, in its own n-well on the tail; each mirror pair as a row whose
+segments alternate between its units; the tails and shunt-bias sources as single strips.
 
 ## Quick start
 

@@ -11,7 +11,8 @@ stretch row fails, or that a row fails only at a crossing.
 
 The results name their run. Runs marked *review* are made by ``make review``
 (scripts/review_runs.py), which writes them to doc/review_runs.rst; runs marked *sign-off* are
-rows of ``signoff run`` in CI; every figure here is from schematics.
+rows of ``signoff run`` in CI. The figures of the first pass are from schematics; the later passes
+say which runs simulated the extracted OTA.
 
 .. list-table::
    :header-rows: 1

@@ -117,21 +117,18 @@ def tap_bar(f, x0, y0, x1, y1, kind, met1):
     f.rect("nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     along_x = (x1 - x0) >= (y1 - y0)
     length = (x1 - x0) if along_x else (y1 - y0)
-    for o in cuts(length - 0.24, CUT, 0.33):
-        a = 0.12 + o
-        if along_x:
-            f.rect("licon", x0 + a, (y0 + y1 - CUT) / 2, x0 + a + CUT, (y0 + y1 + CUT) / 2)
-        else:
-            f.rect("licon", (x0 + x1 - CUT) / 2, y0 + a, (x0 + x1 + CUT) / 2, y0 + a + CUT)
     f.rect("li", x0, y0, x1, y1)
     if met1:
         f.rect("met1", x0, y0, x1, y1)
+
+    # Cut licons, and mcons where met1 covers the bar
+    for layer in ("licon", "mcon") if met1 else ("licon",):
         for o in cuts(length - 0.24, CUT, 0.33):
             a = 0.12 + o
             if along_x:
-                f.rect("mcon", x0 + a, (y0 + y1 - CUT) / 2, x0 + a + CUT, (y0 + y1 + CUT) / 2)
+                f.rect(layer, x0 + a, (y0 + y1 - CUT) / 2, x0 + a + CUT, (y0 + y1 + CUT) / 2)
             else:
-                f.rect("mcon", (x0 + x1 - CUT) / 2, y0 + a, (x0 + x1 + CUT) / 2, y0 + a + CUT)
+                f.rect(layer, (x0 + x1 - CUT) / 2, y0 + a, (x0 + x1 + CUT) / 2, y0 + a + CUT)
 
 
 def tap_ring(f, x0, y0, x1, y1, kind, met1_sides=()):

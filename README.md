@@ -3,7 +3,7 @@
 illbeatfilter is a trimmable 150 Hz third-order Butterworth gm-C low-pass filter for SKY130. It sits
 between the ECG preamplifier and the ADC of a wearable patch, where it rejects interference and
 serves as the anti-alias stage. At typical it rejects a 300 Hz tone by 19 dB against 10 Hz and
-draws 27 nW from 1.2 V (schematic, from the sign-off run below).
+draws 27 nW from 1.2 V (four extracted OTAs, from the sign-off run below).
 
 Every integrator is a gate-driven current-mirror OTA with self-cascode mirrors. Current sinks at
 a ratio m = 0.5 of the input-device current shunt the load diodes, so each output branch runs at

@@ -4,12 +4,12 @@ CONFIG := signoff/illbeatfilter.toml
 PYTHON := python3
 GENERATED := ip/ibf_caps.spice ip/ibf_trim_dac.spice
 
-.PHONY: all build netlists layout layout-plot gmid test filter signoff review layout-review crossings cpu clean deps
+.PHONY: all build netlists layout layout-plot model gmid test filter signoff review layout-review crossings cpu clean deps
 
 all: build test
 
 # Rebuild every generated netlist and check it against the committed one
-build: netlists layout gmid
+build: netlists layout model gmid
 
 netlists:
 	@mkdir -p build/gen
@@ -29,6 +29,11 @@ layout: deps
 layout-plot: layout
 	$(PYTHON) layout/plot_layout.py build/layout/ibf_ota.gds --output doc/plots/ibf_ota_layout.png
 
+# Compile the Verilog-A model
+model:
+	@mkdir -p build/model
+	openvaf model/ibf_filter.va -o build/model/ibf_filter.osdi
+
 # Sizing tables from the kit's models
 gmid: deps
 	$(PYTHON) -m ibf.gmid --out build/gmid --jobs 2
@@ -41,7 +46,7 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # The main job: the whole filter at typical, its figures printed
-filter: deps layout
+filter: deps layout model
 	signoff sim $(CONFIG) filter_ac --corner tt --samples 0
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 	signoff sim $(CONFIG) function --corner tt --samples 0

@@ -1,0 +1,176 @@
+# Model fit tests
+
+import math
+
+import numpy as np
+import pytest
+
+from ibf import model
+from ibf.model import ModelFitError
+
+# A synthetic OTA with known parameters
+GM = 24.3e-9
+FP = 4.3e3
+C0 = 46.5
+VL = 0.09
+M = 0.5
+VOS = 0.4e-3
+SW = 2.5e-12
+KF = 9.7e-12
+CIN_D, CIN_P, CIN_N, COUT, GOUT = 104e-15, 1.7e-15, 3.9e-15, 8.6e-15, 4.3e-12
+
+
+def sweep():
+    return np.geomspace(0.01, 1e4, 121)
+
+
+def gm_response(f, gm=GM, fp=FP):
+    return gm / (1 + 1j * f / fp)
+
+
+def admittances(f):
+    s = 2j * math.pi * f
+    return {"y_pp": s * (CIN_P + CIN_D), "y_np": -s * CIN_D, "y_pn": -s * CIN_D, "y_nn": s * (CIN_N + CIN_D),
+            "y_oo": GOUT + s * COUT}
+
+
+def dc_transfer(vl=VL, m=M, vos=VOS):
+    vd = np.arange(-0.15, 0.1501, 0.002)
+    return vd, GM * vl * model._kink(np.tanh((vd - vos) / vl), m)
+
+
+def test_dac_offset_recovered():
+    code = np.arange(32)
+    c0, residual = model.dac_offset(1e-11 * (C0 + code))
+    assert c0 == pytest.approx(C0, abs=1e-6)
+    assert residual < 1e-6
+
+
+@pytest.mark.parametrize("currents, message", [
+    (1e-11 * (46.5 + np.arange(31)), "31 values"),
+    (1e-11 * (46.5 - np.arange(32)), "not monotonic"),
+    (np.r_[1e-11 * (46.5 + np.arange(31)), np.nan], "not finite"),
+    (np.zeros(32), "zero or negative"),
+])
+def test_dac_offset_refuses_garbled_currents(currents, message):
+    with pytest.raises(ModelFitError, match=message):
+        model.dac_offset(currents)
+
+
+def test_transconductance_recovered():
+    f = sweep()
+    gm, fp, worst = model.transconductance(f, gm_response(f), gm_response(f) * 1.001)
+    assert gm == pytest.approx(GM * 1.0005, rel=1e-6)
+    assert fp == pytest.approx(FP, rel=0.01)
+    assert worst < 0.05
+
+
+def test_transconductance_refuses_a_lead():
+    f = sweep()
+    lead = GM * (1 + 1j * f / FP)
+    with pytest.raises(ModelFitError, match="not a lag"):
+        model.transconductance(f, lead, lead)
+
+
+def test_transconductance_refuses_a_short_sweep():
+    f = np.geomspace(1, 300, 40)
+    with pytest.raises(ModelFitError, match="does not cover"):
+        model.transconductance(f, gm_response(f), gm_response(f))
+
+
+def test_transconductance_refuses_mismatched_lengths():
+    f = sweep()
+    with pytest.raises(ModelFitError, match="against"):
+        model.transconductance(f, gm_response(f)[:-1], gm_response(f))
+
+
+def test_capacitances_recovered():
+    f = sweep()
+    result = model.capacitances(f, **admittances(f))
+    assert result["cin_d"] == pytest.approx(CIN_D, rel=1e-6)
+    assert result["cin_p"] == pytest.approx(CIN_P, rel=1e-6)
+    assert result["cin_n"] == pytest.approx(CIN_N, rel=1e-6)
+    assert result["cout"] == pytest.approx(COUT, rel=1e-6)
+    assert result["gout"] == pytest.approx(GOUT, rel=1e-6)
+
+
+def test_capacitances_refuse_a_swapped_sign():
+    f = sweep()
+    y = admittances(f)
+    y["y_oo"] = -y["y_oo"]
+    with pytest.raises(ModelFitError, match="cout"):
+        model.capacitances(f, **y)
+
+
+def test_transfer_recovered():
+    vd, current = dc_transfer()
+    vl, m, vos, residual, ratio = model.transfer(vd, current, GM)
+    assert vl == pytest.approx(VL, rel=0.02)
+    assert m == pytest.approx(M, abs=0.01)
+    assert vos == pytest.approx(VOS, abs=1e-5)
+    assert residual < 0.01
+    assert ratio == pytest.approx(1, abs=0.01)
+
+
+def test_transfer_refuses_a_second_zero_crossing():
+    vd, current = dc_transfer()
+    current[-5:] = -current[-5:]
+    with pytest.raises(ModelFitError, match="crosses zero"):
+        model.transfer(vd, current, GM)
+
+
+def test_transfer_refuses_a_disagreeing_gm():
+    vd, current = dc_transfer()
+    with pytest.raises(ModelFitError, match="disagree"):
+        model.transfer(vd, current, GM * 1.2)
+
+
+def test_transfer_refuses_a_cut_sweep():
+    vd, current = dc_transfer()
+    with pytest.raises(ModelFitError, match="at least 21"):
+        model.transfer(vd[:10], current[:10], GM)
+
+
+def test_noise_recovered():
+    f = np.geomspace(0.1, 2000, 44)
+    sw, kf, worst = model.noise(f, np.sqrt(SW + KF / f))
+    assert sw == pytest.approx(SW, rel=0.01)
+    assert kf == pytest.approx(KF, rel=0.01)
+    assert worst < 0.01
+
+
+@pytest.mark.parametrize("density, message", [
+    (lambda f: -np.sqrt(SW + KF / f), "zero or negative"),
+    (lambda f: np.where(f > 10, np.nan, 1e-6), "not finite"),
+])
+def test_noise_refuses_garbled_densities(density, message):
+    f = np.geomspace(0.1, 2000, 44)
+    with pytest.raises(ModelFitError, match=message):
+        model.noise(f, density(f))
+
+
+def test_noise_refuses_a_short_sweep():
+    f = np.geomspace(10, 2000, 30)
+    with pytest.raises(ModelFitError, match="does not cover"):
+        model.noise(f, np.sqrt(SW + KF / f))
+
+
+def test_temperature_law_is_a_straight_line():
+    at_ref, slope = model.temperature_law([0, 70], [24.0e-9, 24.7e-9], tref=27)
+    assert at_ref == pytest.approx(24.27e-9)
+    assert slope == pytest.approx(0.01e-9 / 24.27e-9)
+
+
+def test_temperature_law_refuses_close_temperatures():
+    with pytest.raises(ModelFitError, match="too close"):
+        model.temperature_law([27, 30], [1.0, 1.1])
+
+
+def test_card_names_every_parameter():
+    parameters = model.Parameters(gm16=GM, c0=C0, tc_gm=1e-4, gout16=GOUT, tc_gout=0, fp16=FP, tc_fp=0, vl=VL,
+                                  m=M, cin_d=CIN_D, cin_p=CIN_P, cin_n=CIN_N, cout=COUT, c1=27e-12, c2=54e-12,
+                                  c3=27e-12, sw16=SW, kf=KF)
+    card = parameters.card("ibfm")
+    assert card.startswith(".model ibfm ibf_filter ")
+    for name in ("gm16", "c0", "tc_gm", "fp16", "vl", "m", "cin_d", "c2", "sw16", "kf", "tref"):
+        assert f" {name}=" in card

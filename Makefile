@@ -4,7 +4,7 @@ CONFIG := signoff/illbeatfilter.toml
 PYTHON := python3
 GENERATED := ip/ibf_caps.spice ip/ibf_trim_dac.spice
 
-.PHONY: all build netlists layout layout-plot model gmid test filter signoff review layout-review crossings cpu clean deps
+.PHONY: all build netlists layout layout-plot model gmid test filter signoff review layout-review crossings records records-trim cpu clean deps
 
 all: build test
 
@@ -65,6 +65,16 @@ layout-review: layout
 # Crossings of the corners, once, outside CI
 crossings:
 	$(PYTHON) scripts/crossings.py
+
+# Long records on the model, the model checks and the corner responses, once, outside CI
+# (make records ONLY="codes ecg" runs some of them)
+ONLY ?= model codes ecg thd noise check tempco
+records: deps layout model
+	$(PYTHON) scripts/records.py --only $(ONLY)
+
+# 300 trim samples at ss_cold and at ff_hot on transistors and their histogram, once, outside CI
+records-trim: deps layout model
+	$(PYTHON) scripts/records.py --only trim
 
 # CPU time of each bench at typical
 cpu:

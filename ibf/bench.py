@@ -135,11 +135,21 @@ def run_deck(corner, name, body, control, temp=None):
     deck_path = write_deck(corner, name, body, control, temp)
     log_path = corner.folder / f"{name}.log"
     print(f"bench: {name} at {corner.name}" + (f", {temp:g} C" if temp is not None else ""), flush=True)
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=corner.folder, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    return run_batch(deck_path, log_path)
+
+
+def run_batch(deck_path, log_path):
+    """Run ngspice in batch mode on a deck; check its messages and return the values it printed.
+
+    Messages (stderr) go to a file of their own: written to the same file, they can split a
+    printed value in two.
+    """
+    error_path = log_path.with_suffix(".err")
+    with open(log_path, "w") as log, open(error_path, "w") as errors:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=log, stderr=errors,
+                                stdin=subprocess.DEVNULL)
     text = log_path.read_text()
-    check_log(text, log_path, result.returncode)
+    check_log(text + error_path.read_text(), log_path, result.returncode)
     return {key.lower(): float(number) for key, number in LOG_VALUE.findall(text)}
 
 

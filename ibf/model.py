@@ -62,6 +62,25 @@ class Parameters:
         values = " ".join(f"{item.name}={getattr(self, item.name):.8g}" for item in fields(self))
         return f".model {name} ibf_filter {values}"
 
+    @classmethod
+    def from_card(cls, text):
+        """Parameters back from a .model line that card() wrote."""
+        words = text.split()
+        if len(words) < 3 or words[0].lower() != ".model" or words[2] != "ibf_filter":
+            raise ModelFitError(f"not a .model line of ibf_filter: {text[:60]}")
+        values = {}
+        for word in words[3:]:
+            name, equals, number = word.partition("=")
+            try:
+                values[name] = float(number)
+            except ValueError:
+                raise ModelFitError(f"cannot read {word} in a .model line") from None
+        names = {item.name for item in fields(cls)}
+        if set(values) != names:
+            raise ModelFitError(f".model line lacks {sorted(names - set(values))} or adds "
+                                f"{sorted(set(values) - names)}")
+        return cls(**values)
+
     def at(self, temp):
         """gm, g_out and the pole at code 16 and a temperature in C."""
         dt = temp - self.tref
@@ -69,24 +88,26 @@ class Parameters:
                 self.fp16 * (1 + self.tc_fp * dt))
 
 
-def dac_offset(currents):
-    """Offset c0 of the straight line I(code) = k (c0 + code) through the 32 codes.
+def dac_offset(codes, currents):
+    """Offset c0 of the straight line I(code) = k (c0 + code) through the measured codes.
 
     Returns c0 and the worst distance of a code from the line, in LSB. A DAC that does not rise
-    at every step fails: the model's gm(code) law would not hold.
+    from code to code fails: the model's gm(code) law would not hold.
     """
-    current = _real_array("DAC current", currents, CODES)
-    if current.size != CODES:
-        raise ModelFitError(f"DAC current: {current.size} codes, not {CODES}")
+    code = _real_array("DAC codes", codes, 3)
+    current = _real_array("DAC current", currents, 3)
+    if current.size != code.size:
+        raise ModelFitError(f"DAC current: {current.size} values against {code.size} codes")
+    if np.any(np.diff(code) <= 0) or code[0] < 0 or code[-1] > CODES - 1 or np.any(code != np.round(code)):
+        raise ModelFitError(f"DAC codes must be increasing integers from 0 to {CODES - 1}: {code.tolist()}")
     if np.any(current <= 0):
         raise ModelFitError("DAC current: a code reads zero or negative current")
     steps = np.diff(current)
     if np.any(steps <= 0):
         bad = int(np.argmin(steps))
-        raise ModelFitError(f"DAC current falls from code {bad} to {bad + 1}: not monotonic")
+        raise ModelFitError(f"DAC current falls from code {code[bad]:g} to {code[bad + 1]:g}: not monotonic")
 
     # Fit the straight line
-    code = np.arange(CODES, dtype=float)
     slope, intercept = np.polyfit(code, current, 1)
     residual = float(np.max(np.abs(current - (intercept + slope * code))) / slope)
     return float(intercept / slope), residual

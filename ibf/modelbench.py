@@ -3,7 +3,6 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -22,6 +21,7 @@ NOISE_SWEEP = "noise v(outq) Vq dec 10 0.1 2k"
 DC_SPAN_V = 0.15
 DC_RAMP_S = (0.5, 3.5)
 DC_STEP_S = 5e-3
+DAC_CODES = (0, 8, 16, 24, 31)
 
 # Model records
 INTERFERER_HZ = 300.0
@@ -88,8 +88,10 @@ XC3 c3 0 ibf_cap3
 """
 
 
-def characterise_control(corner, dac):
+def characterise_control(corner, full):
     lines = ["set wr_singlescale", "set wr_vecnames"]
+    if not full:
+        return lines + ac_control()
 
     # Ramp the DC transfer and take the noise
     # A slow ramp in place of a dc sweep: under signoff's start-up file each dc point falls back to
@@ -99,15 +101,17 @@ def characterise_control(corner, dac):
               "alter Vq acmag=1", NOISE_SWEEP, "setplot noise1", "wrdata char_noise.txt inoise_spectrum",
               "alter Vq acmag=0"]
 
-    # Read the DAC at every code
-    if dac:
-        for code in range(model.CODES):
-            lines += bench.alter_code(corner, code)
-            lines += ["op", f"let idac_{code} = -i(vread)", f"print idac_{code}"]
-        lines += bench.alter_code(corner, bench.MID_CODE)
+    # Read the DAC at a few codes
+    for code in DAC_CODES:
+        lines += bench.alter_code(corner, code)
+        lines += ["op", f"let idac_{code} = -i(vread)", f"print idac_{code}"]
+    lines += bench.alter_code(corner, bench.MID_CODE)
+    return lines + ac_control()
 
+
+def ac_control():
     # Drive each port in turn
-    lines += ["op", "alter Vp acmag=1", AC_SWEEP,
+    return ["op", "alter Vp acmag=1", AC_SWEEP,
               "let gm_p = i(vhold)", "let y_pp = -i(vp)", "let y_np = -i(vinj)",
               "let c1 = -i(vc1)", "let c2 = -i(vc2)", "let c3 = -i(vc3)",
               "wrdata char_p.txt gm_p y_pp y_np c1 c2 c3",
@@ -116,25 +120,29 @@ def characterise_control(corner, dac):
               "wrdata char_n.txt gm_n y_pn y_nn",
               "alter Vinj acmag=0", "alter Vhold acmag=1", AC_SWEEP,
               "let y_oo = -i(vhold)", "wrdata char_o.txt y_oo", "alter Vhold acmag=0"]
-    return lines
 
 
-def characterise(corner, temp, dac=True):
-    """Run the OTA, DAC and capacitor benches at one temperature and return what the fit needs."""
+def characterise(corner, temp, full=True):
+    """Run the OTA, DAC and capacitor benches at one temperature and return what the fit needs.
+
+    Without full, only the AC runs: the second temperature gives the slopes of gm, g_out and the pole.
+    """
     name = f"characterise_{temp:g}"
     folder = corner.folder
     for old in folder.glob("char_*.txt"):
         old.unlink()
-    values = bench.run_deck(corner, name, characterise_body(corner), characterise_control(corner, dac), temp=temp)
-    currents = [bench.value(values, f"idac_{code}", name) for code in range(model.CODES)] if dac else None
+    values = bench.run_deck(corner, name, characterise_body(corner), characterise_control(corner, full), temp=temp)
+    currents = [bench.value(values, f"idac_{code}", name) for code in DAC_CODES] if full else None
+    dc = noise = None
     try:
         plus = read_table(folder / "char_p.txt", ["gm_p", "y_pp", "y_np", "c1", "c2", "c3"])
         minus = read_table(folder / "char_n.txt", ["gm_n", "y_pn", "y_nn"])
         out = read_table(folder / "char_o.txt", ["y_oo"])
-        dc = read_table(folder / "char_dc.txt", ["vd", "iout"])
-        ramp = dc["time"].real >= DC_RAMP_S[0]
-        dc = {key: column[ramp] for key, column in dc.items()}
-        noise = read_table(folder / "char_noise.txt", ["inoise_spectrum"])
+        if full:
+            dc = read_table(folder / "char_dc.txt", ["vd", "iout"])
+            ramp = dc["time"].real >= DC_RAMP_S[0]
+            dc = {key: column[ramp] for key, column in dc.items()}
+            noise = read_table(folder / "char_noise.txt", ["inoise_spectrum"])
     except WaveformError as error:
         raise BenchError(str(error)) from None
     frequency = plus["frequency"].real
@@ -185,7 +193,7 @@ def fit(corner, runs):
     gout16, tc_gout = model.temperature_law(temps, [laws[t][1] for t in temps])
     fp16, tc_fp = model.temperature_law(temps, [laws[t][2] for t in temps])
     caps = laws[own["temp"]][4]
-    c0, dac_residual = model.dac_offset(own["currents"])
+    c0, dac_residual = model.dac_offset(DAC_CODES, own["currents"])
     vl, m, vos, dc_residual, slope_ratio = model.transfer(own["dc"]["vd"].real, own["dc"]["iout"].real,
                                                           laws[own["temp"]][0])
     sw, kf, noise_error = model.noise(own["noise"]["frequency"].real, np.abs(own["noise"]["inoise_spectrum"]))
@@ -209,7 +217,7 @@ def fit_temperatures(corner):
 
 
 def characterise_and_fit(corner):
-    runs = [characterise(corner, temp, dac=index == 0) for index, temp in enumerate(fit_temperatures(corner))]
+    runs = [characterise(corner, temp, full=index == 0) for index, temp in enumerate(fit_temperatures(corner))]
     parameters, info = fit(corner, runs)
     print(f"bench: model fit at {corner.name}: {parameters.card()}", flush=True)
     return parameters, info
@@ -223,14 +231,8 @@ def model_deck(corner, name, parameters, code, temp, body, control):
             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end", ""]
     path = corner.folder / f"{name}.sp"
     path.write_text("\n".join(deck))
-    log_path = corner.folder / f"{name}.log"
     print(f"bench: {name} on the model at {corner.name}, code {code}, {temp:g} C", flush=True)
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = log_path.read_text()
-    bench.check_log(text, log_path, result.returncode)
-    return {key.lower(): float(number) for key, number in bench.LOG_VALUE.findall(text)}
+    return bench.run_batch(path, corner.folder / f"{name}.log")
 
 
 def response(path):

@@ -39,22 +39,32 @@ def dc_transfer(vl=VL, m=M, vos=VOS):
     return vd, GM * vl * model._kink(np.tanh((vd - vos) / vl), m)
 
 
+DAC_CODES = np.array([0, 8, 16, 24, 31])
+
+
 def test_dac_offset_recovered():
-    code = np.arange(32)
-    c0, residual = model.dac_offset(1e-11 * (C0 + code))
+    c0, residual = model.dac_offset(DAC_CODES, 1e-11 * (C0 + DAC_CODES))
     assert c0 == pytest.approx(C0, abs=1e-6)
     assert residual < 1e-6
 
 
-@pytest.mark.parametrize("currents, message", [
-    (1e-11 * (46.5 + np.arange(31)), "31 values"),
-    (1e-11 * (46.5 - np.arange(32)), "not monotonic"),
-    (np.r_[1e-11 * (46.5 + np.arange(31)), np.nan], "not finite"),
-    (np.zeros(32), "zero or negative"),
+def test_dac_offset_reports_a_bent_line():
+    currents = 1e-11 * (C0 + DAC_CODES)
+    currents[2] += 0.5e-11
+    c0, residual = model.dac_offset(DAC_CODES, currents)
+    assert 0.2 < residual < 0.5
+
+
+@pytest.mark.parametrize("codes, currents, message", [
+    (DAC_CODES, 1e-11 * (46.5 + DAC_CODES[:-1]), "4 values against 5 codes"),
+    (DAC_CODES, 1e-11 * (46.5 - DAC_CODES), "not monotonic"),
+    (DAC_CODES, np.r_[1e-11 * (46.5 + DAC_CODES[:-1]), np.nan], "not finite"),
+    (DAC_CODES, np.zeros(5), "zero or negative"),
+    (np.array([0, 8, 16, 24, 32]), 1e-11 * (46.5 + DAC_CODES), "increasing integers"),
 ])
-def test_dac_offset_refuses_garbled_currents(currents, message):
+def test_dac_offset_refuses_garbled_currents(codes, currents, message):
     with pytest.raises(ModelFitError, match=message):
-        model.dac_offset(currents)
+        model.dac_offset(codes, currents)
 
 
 def test_transconductance_recovered():
@@ -174,3 +184,12 @@ def test_card_names_every_parameter():
     assert card.startswith(".model ibfm ibf_filter ")
     for name in ("gm16", "c0", "tc_gm", "fp16", "vl", "m", "cin_d", "c2", "sw16", "kf", "tref"):
         assert f" {name}=" in card
+
+
+def test_card_reads_back():
+    parameters = model.Parameters(gm16=GM, c0=C0, tc_gm=1e-4, gout16=GOUT, tc_gout=0, fp16=FP, tc_fp=0, vl=VL,
+                                  m=M, cin_d=CIN_D, cin_p=CIN_P, cin_n=CIN_N, cout=COUT, c1=27e-12, c2=54e-12,
+                                  c3=27e-12, sw16=SW, kf=KF)
+    assert model.Parameters.from_card(parameters.card()) == parameters
+    with pytest.raises(ModelFitError, match="lacks"):
+        model.Parameters.from_card(parameters.card().replace(" kf=", " kq="))

@@ -167,7 +167,12 @@ both write their sections of doc/review_runs.rst and simulate the extracted OTA.
      - high
      - gm(code, T) from the DAC ratio and a small slope fitted at two temperatures; node
        capacitances from the corner's netlist; the pole scales with I(code).
-     - The model is not built yet (signoff/pending lists it and its checks).
+     - *records* (doc/records.rst, extracted OTA): fitted at the corner, the model's trimmed
+       cutoff lies 0.28 % from the transistors' at tt, 0.62 % at ss_cold and 0.97 % at ff_hot
+       (model_fc, at most 3 %); fitted at tt and moved by its temperature slopes alone, it misses
+       by 13.9 % at ss_cold and 12.1 % at ff_hot, the capacitor corner. One fit at tt (27 and
+       70 C) reads 1.01 %, 0.28 % and 0.29 % from the transistors at 0, 27 and 70 C, and a drift
+       of 4.05 % against their 4.05 %; the fitted gm slope is +0.09 %/K.
    * - R4.2
      - Extraction and half-width chains push the integrator phase error past its budget.
      - medium
@@ -198,7 +203,10 @@ both write their sections of doc/review_runs.rst and simulate the extracted OTA.
      - high
      - The model carries the input capacitances and the excess phase, and its bench prints the
        300 Hz gain error next to fc_err_pct.
-     - The model is not built yet (signoff/pending).
+     - *sign-off* model bench at every corner, and *records*: the 300 Hz gain error is -0.09 dB
+       at tt, +0.16 dB at ss_cold and -0.30 dB at ff_hot, next to fc errors of 0.28 to 0.97 %.
+       Swept to 100 kHz at tt, code 16, the model puts the notch near 13 kHz and the floor at
+       -90.3 dB, the transistors at -93.9 dB; at 1 kHz they read -54.1 and -53.7 dB re DC.
    * - D2
      - At fs 1.3 V 70 C the bias master sits at VSG 128 mV, the fold diode at 133 mV and the
        input pair at VSD 131 mV, under 5 UT (148 mV).
@@ -256,4 +264,5 @@ binding row fails at a locked corner by that reading; three budget and crossing 
      - medium
      - Raise vcm or narrow the input range, if a run confirms it.
      - *crossings*: at fs 1.3 V 70 C filter_ac reads the pair at VSD 131 mV with every row met
-       (D2). The thd bench has not run at that crossing yet; listed in signoff/pending.
+       (D2). *records*: the thd bench at that crossing reads 0.48 % at 30 mV (0.042 % at 3 mV),
+       under the 1 % row but ten times the 0.047 % of the locked corners.

@@ -3,7 +3,6 @@
 import argparse
 import json
 import math
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -34,6 +33,9 @@ BUTTERWORTH_HZ = 150.0
 THD_MODEL_MV = (10, 20, 50, 100, 150, 200, 250, 300, 350, 400)
 THD_TRANSISTOR_MV = (10, 30, 100, 200, 300)
 THD_JOBS = 3
+
+# Wide sweep for the stopband
+WIDE_SWEEP = "ac dec 50 1 100k"
 
 # Temperatures of the tempco check, C
 TEMPCO_TEMPS = (0.0, 27.0, 70.0)
@@ -89,9 +91,8 @@ def record_ecg(corner):
     stop = ECG_WINDOW_S[1]
     time = np.arange(0, stop + ECG_STEP_S / 2, ECG_STEP_S)
     wave = ecg(time)
-    source = corner.folder / "ecg_source.txt"
-    source.write_text("".join(f"{t:.6g} {VCM + v:.9g}\n" for t, v in zip(time, wave)))
-    body = (f"Vecg ecgs 0 pwl file=\"{source.name}\"\n"
+    points = "\n".join(f"+ {t:.6g} {VCM + v:.9g}" for t, v in zip(time, wave))
+    body = (f"Vecg ecgs 0 pwl(\n{points} )\n"
             f"Vint sig ecgs sin(0 {ECG_INTERFERER_MV * 1e-3:g} {ECG_INTERFERER_HZ:g})")
     modelbench.model_deck(corner, "ecg", parameters, code, corner.temp, body,
                           [f"tran {ECG_STEP_S / 5:g} {stop:g} 0 {ECG_STEP_S / 5:g}", "wrdata ecg.txt v(sig) v(vout)"])
@@ -173,6 +174,19 @@ def record_noise(corner):
         frequency, density = table["frequency"].real, np.abs(table["onoise_spectrum"])
         data[name] = {"frequency": frequency.tolist(), "density": density.tolist()}
         figures[f"vn_{name}_uvrms"] = measure.rms_noise(frequency, density, *modelbench.NOISE_BAND) * 1e6
+
+    # Sweep both to 100 kHz for the stopband floor (design review D1)
+    modelbench.model_deck(corner, "wide_model", parameters, bench.MID_CODE, corner.temp, f"Vsig sig 0 {VCM} ac 1",
+                          [WIDE_SWEEP, "let gain = abs(v(vout))", "wrdata wide_model.txt gain"])
+    bench.run_deck(corner, "wide_transistor", bench.stimulus(corner, bench.MID_CODE, f"Vsig sig 0 {VCM} ac 1"),
+                   ["set wr_singlescale", "set wr_vecnames", WIDE_SWEEP, "let gain = abs(v(vout))",
+                    "wrdata wide_transistor.txt gain"])
+    for name in ("model", "transistor"):
+        table = read_table(corner.folder / f"wide_{name}.txt", ["gain"])
+        frequency, gain = table["frequency"].real, 20 * np.log10(np.abs(table["gain"]))
+        data[f"wide_{name}"] = {"frequency": frequency.tolist(), "gain_db": gain.tolist()}
+        figures[f"floor_{name}_db"] = float(np.max(gain[frequency >= 10e3]) - gain[0])
+        figures[f"g1k_{name}_db"] = float(np.interp(3.0, np.log10(frequency), gain) - gain[0])
     save(corner, "noise_record", data)
     return figures
 

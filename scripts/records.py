@@ -31,11 +31,19 @@ CARD = WORK / "tt_card.txt"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 TRIM_CORNERS = ("ss_cold", "ff_hot")
 TRIM_SAMPLES = 300
+SPREAD_SAMPLES = 200
+CROSSINGS = "crossings/illbeatfilter_crossings.toml"
+FS_CROSSING = "fs_1v3_70c"
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = ([-+0-9.eE]+|nan|inf)$", re.M)
 
 
+REUSE = False
+
+
 def run(config, bench, corner, out, samples=0, jobs=1):
-    """One signoff sim; returns the folder of its run at the corner."""
+    """One signoff sim; returns the folder of its run at the corner (with --reuse, the last run's)."""
+    if REUSE:
+        return out / "spec" / bench / corner
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples), "-j", str(jobs),
                "--out", str(out)]
     print(f"records: {' '.join(command)}", flush=True)
@@ -122,6 +130,20 @@ def plot_noise(data, path):
     plt.close(figure)
 
 
+def plot_wide(data, path):
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for key, style, label in (("wide_transistor", "-", "transistors (extracted OTA)"), ("wide_model", "--", "model")):
+        gain = np.asarray(data[key]["gain_db"])
+        axis.semilogx(data[key]["frequency"], gain - gain[0], style, label=label)
+    axis.set(xlabel="frequency (Hz)", ylabel="gain re DC (dB)", ylim=(-120, 5),
+             title="Response to 100 kHz, tt, code 16")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def plot_histogram(codes, path):
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
     bins = np.arange(-0.5, 32.5, 1)
@@ -183,9 +205,13 @@ def section(title, intro, found, plot=None):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--only", nargs="+", default=["model", "codes", "ecg", "thd", "noise", "check", "tempco"],
-                        choices=["model", "codes", "ecg", "thd", "noise", "check", "tempco", "trim", "histogram"])
+                        choices=["model", "codes", "ecg", "thd", "noise", "check", "tempco", "trim", "histogram",
+                                 "spread", "thd-fs"])
     parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--reuse", action="store_true", help="read the last runs again, run nothing")
     args = parser.parse_args()
+    global REUSE
+    REUSE = args.reuse
     WORK.mkdir(parents=True, exist_ok=True)
     PLOTS.mkdir(parents=True, exist_ok=True)
     if not DOCUMENT.is_file():
@@ -228,7 +254,9 @@ def main():
             ("thd", "thd_vs_amplitude.png", plot_thd, "THD of a 10 Hz tone against its amplitude at code 16, tt: on "
                                                       "the model fitted at tt and on transistors (extracted OTA)."),
             ("noise", "noise_density.png", plot_noise, "Output noise density at code 16, tt: the model fitted at tt "
-                                                       "and transistor .noise (extracted OTA)."),
+                                                       "and transistor .noise (extracted OTA); both swept to 100 kHz "
+                                                       "for the stopband floor (design review D1, plot "
+                                                       "response_wide.png)."),
             ("tempco", None, None, "One fit at tt (27 and 70 C), the model at 0, 27 and 70 C against the transistors "
                                    "trimmed at 27 C (design review R4.1).")):
         if name not in wanted:
@@ -239,6 +267,8 @@ def main():
                              "tempco": "tempco_record"}[name])
         if plotter and data:
             plotter(data, PLOTS / plot)
+        if name == "noise" and data and "wide_model" in data:
+            plot_wide(data, PLOTS / "response_wide.png")
         if name == "codes" and data:
             CARD.write_text(data["card"] + "\n")
         title = {"codes": "Cutoff against code", "ecg": "ECG-like record", "thd": "THD against amplitude",
@@ -288,7 +318,43 @@ def main():
                             "samples at 0 or 31"), rows)
         lines += ["", ".. image:: plots/trim_histogram.png", ""]
         replace_section(DOCUMENT, "Trimmed code over mismatch", lines)
+    # Bound the DC-gain spread with 200 samples (design review R5.1)
+    if "spread" in wanted:
+        folder = run(MAIN, "filter_ac", "tt", WORK / "spread_tt", samples=SPREAD_SAMPLES, jobs=args.jobs)
+        samples = sorted(folder.parent.glob("tt_sample_*"))
+        values = np.array([figures_deck(sample).get("dc_gain_db", np.nan) for sample in samples])
+        lines = ["DC-gain spread over 200 samples", "-------------------------------", "",
+                 f"``signoff sim {MAIN} filter_ac --corner tt --samples {SPREAD_SAMPLES}``, four extracted OTAs,",
+                 "fixed seeds (design review R4.3 and R5.1; budget 0.5 dB at 3 sigma; row -6.5 to -5.5 dB).", ""]
+        good = values[np.isfinite(values)]
+        if good.size:
+            sigma = float(np.std(good, ddof=1))
+            lines += rst_table(("samples read", "samples without a figure", "lowest (dB)", "highest (dB)",
+                                "mean (dB)", "sigma (dB)", "3 sigma (dB)", "outside the row"),
+                               [(good.size, values.size - good.size, f"{good.min():.3f}", f"{good.max():.3f}",
+                                 f"{good.mean():.3f}", f"{sigma:.3f}", f"{3 * sigma:.3f}",
+                                 int(np.sum((good < -6.5) | (good > -5.5))))])
+        else:
+            lines += [f"No sample printed dc_gain_db (folder {folder.parent})."]
+        replace_section(DOCUMENT, "DC-gain spread over 200 samples", lines + [""])
+
+    # Take THD at the fs crossing (design review R5.3)
+    if "thd-fs" in wanted:
+        run(CROSSINGS, "thd", FS_CROSSING, WORK / f"thd_{FS_CROSSING}")
+        log = (WORK / f"thd_{FS_CROSSING}.log").read_text()
+        line = next((line for line in log.splitlines() if line.startswith(f"thd {FS_CROSSING}")), None)
+        title = "THD at the fs crossing"
+        lines = [title, "-" * len(title), "", f"``signoff sim {CROSSINGS} thd --corner {FS_CROSSING}``, four",
+                 "extracted OTAs, code 16, 10 Hz at 30 mV (design review R5.3).", "",
+                 f"``{line}``" if line else f"The run printed no figures: {log.strip()[-300:]}", ""]
+        replace_section(DOCUMENT, title, lines)
     print(f"records: wrote {DOCUMENT}", flush=True)
+
+
+def figures_deck(folder):
+    """The figures a deck's post script printed."""
+    log = folder / "post.log"
+    return {key: float(value) for key, value in FIGURE.findall(log.read_text())} if log.is_file() else {}
 
 
 if __name__ == "__main__":

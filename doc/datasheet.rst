@@ -125,3 +125,125 @@ another corner misses there by the whole capacitor corner (see Model accuracy).
 
 Curves
 ------
+
+Each plot is drawn by scripts/records.py from the run named under it (``make records``, ``make
+records-trim``), apart from the layout, which layout/plot_layout.py draws from the GDS.
+
+Response at the three corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: plots/response_corners.png
+
+Trimmed response at each corner's own temperature: transistors with the extracted OTA (solid)
+and the model fitted at that corner (dashed), from the model bench at tt, ss_cold and ff_hot
+(*records*, section Model bench at the corners). The codes are 15, 23 and 7, and the cutoffs
+150.5, 145.1 and 154.5 Hz: the trim is made at 27 C, so at 0 C and 70 C the cutoff moves by the
+filter's drift (at most 4.1 %, *sign-off* row fc_tempco).
+
+Response to 100 kHz
+~~~~~~~~~~~~~~~~~~~
+
+.. image:: plots/response_wide.png
+
+At tt, code 16, transistors with the extracted OTA and the model fitted at tt (*records*,
+section Output noise density). The OTAs' excess phase makes the stopband fall faster than a
+Butterworth's up to about 1 kHz (-53.7 dB re DC at 1 kHz); the OTA input capacitances that
+couple the nodes set a notch near 13 kHz and a floor of -93.9 dB above 10 kHz (model: -90.3 dB).
+
+Cutoff against code
+~~~~~~~~~~~~~~~~~~~
+
+.. image:: plots/fc_vs_code.png
+
+At tt and 27 C: all 32 codes on the model fitted at tt, with transistor points (extracted OTA)
+at codes 0, 16 and 31 (*records*, section Cutoff against code). The steps are 1.59 to 1.63 % of
+the cutoff. The transistors span 115.7 to 186.9 Hz; the model, which scales gm with the DAC
+current, reads 2.0 % low at code 0 and 1.2 % high at code 31.
+
+Trimmed code over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: plots/trim_histogram.png
+
+TRIM_HISTOGRAM_TEXT
+
+THD against amplitude
+~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: plots/thd_vs_amplitude.png
+
+A 10 Hz tone at code 16, tt, on the model fitted at tt and on transistors with the extracted OTA
+(*records*, section THD against amplitude). THD reaches 1 % at 118 mV on transistors and 117 mV
+on the model; it is 0.026 % at 30 mV and 0.63 % at 100 mV on transistors. At the fs 1.3 V 70 C
+crossing, where the input pair has the least headroom, 30 mV reads 0.48 % (*Design review runs*,
+section THD at the fs crossing).
+
+Output noise density
+~~~~~~~~~~~~~~~~~~~~
+
+.. image:: plots/noise_density.png
+
+At tt, code 16: transistor .noise with the extracted OTA and the model fitted at tt (*records*,
+section Output noise density). Integrated from 0.5 to 150 Hz the output carries 22.35 uVrms
+(model: 21.97 uVrms), 44.7 uVrms referred to the input. The model bench takes the dynamic range
+on the model at the trimmed code: the rms input amplitude at 1 % THD over the model's output
+noise referred to the input. DR_TEXT
+
+ECG-like record
+~~~~~~~~~~~~~~~
+
+.. image:: plots/ecg_record.png
+
+ECG_TEXT
+
+Layout of the OTA
+~~~~~~~~~~~~~~~~~
+
+.. image:: plots/ibf_ota_layout.png
+
+The drawn OTA, 88 by 107 um, from build/layout/ibf_ota.gds (layout/ibf_ota.py): the input pair
+as four 5/10 fingers in common centroid with dummies, in its own n-well on the tail; each mirror
+pair as a row whose series segments alternate between its two units; the tails and shunt-bias
+sources as single strips. It passes its own sign-off (signoff/ibf_ota.toml): zero DRC errors in
+KLayout and Magic and an LVS match of 70 devices and 6 ports. The DAC, the bias block and the
+capacitor arrays are not drawn yet.
+
+Model accuracy
+--------------
+
+From the model bench at each corner (*records*, section Model bench at the corners; the
+*sign-off* row model_fc judges the same figure), the model fitted at the corner against the
+transistors at the trimmed code, and from the model checks (*Design review runs*, sections Model
+fitted at tt and at the corner, Model against temperature):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - cutoff error, fitted at the corner
+     - 0.28 %
+     - 0.62 %
+     - 0.97 %
+   * - 300 Hz gain error, fitted at the corner
+     - -0.09 dB
+     - +0.16 dB
+     - -0.30 dB
+   * - cutoff error, fitted at tt
+     - 0.28 %
+     - 13.9 %
+     - 12.1 %
+   * - output noise 0.5 to 150 Hz, model
+     - 22.2 uVrms
+     - 20.0 uVrms
+     - 25.3 uVrms
+
+One fit at tt (27 and 70 C) reads the trimmed cutoff within 1.01 % at 0 C, 0.28 % at 27 C and
+0.29 % at 70 C. Fit the model at the corner you simulate: the capacitor corner alone moves the
+cutoff by 11 %.
+
+The model has no offset, no supply or common-mode dependence, no power-down and no start-up; it
+holds the signal path of a trimmed, running filter.

@@ -30,7 +30,7 @@ NOISE_BAND = (0.5, 150.0)
 THD_F0 = 10.0
 THD_WINDOW = (0.05, 0.25)
 THD_LIMIT_PCT = 1.0
-THD_AMPLITUDES_MV = (10, 30, 100, 200, 300, 400)
+THD_AMPLITUDES_MV = (10, 30, 60, 100, 120, 150, 200, 300, 400)
 
 # Wire loads of the filter's nodes, from the top-level netlist
 NODES = {"c1": "v1", "c2": "v2", "c3": "vout"}

@@ -27,6 +27,7 @@ MAIN = "signoff/illbeatfilter.toml"
 WORK = ROOT / "build" / "records"
 PLOTS = ROOT / "doc" / "plots"
 DOCUMENT = ROOT / "doc" / "records.rst"
+REVIEW = ROOT / "doc" / "review_runs.rst"
 CARD = WORK / "tt_card.txt"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 TRIM_CORNERS = ("ss_cold", "ff_hot")
@@ -197,8 +198,8 @@ def table_of(found, keys=None):
 def section(title, intro, found, plot=None):
     lines = [title, "-" * len(title), "", *intro, ""]
     lines += table_of(found) + [""]
-    if plot:
-        lines += [f".. image:: plots/{plot}", ""]
+    for name in [plot] if isinstance(plot, str) else plot or []:
+        lines += [f".. image:: plots/{name}", ""]
     return lines
 
 
@@ -274,8 +275,11 @@ def main():
         title = {"codes": "Cutoff against code", "ecg": "ECG-like record", "thd": "THD against amplitude",
                  "noise": "Output noise density", "tempco": "Model against temperature"}[name]
         command = f"``signoff sim {CONFIG} record_{name} --corner tt``"
-        replace_section(DOCUMENT, title, section(title, [intro, "", f"Run: {command}."], found,
-                                                 plot if plotter and data else None))
+        plots = [plot] if plotter and data else []
+        if name == "noise" and data and "wide_model" in data:
+            plots.append("response_wide.png")
+        replace_section(REVIEW if name == "tempco" else DOCUMENT, title,
+                        section(title, [intro, "", f"Run: {command}."], found, plots))
 
     # Check the model at the extremes, fitted at tt and at the corner
     if "check" in wanted:
@@ -296,7 +300,7 @@ def main():
                  "the pole by its temperature slopes only (design review R4.1).", ""]
         lines += rst_table(("corner", "code", "fc transistors (Hz)", "fc own fit (Hz)", "error own (%)",
                             "fc tt fit (Hz)", "error tt (%)"), rows)
-        replace_section(DOCUMENT, "Model fitted at tt and at the corner", lines + [""])
+        replace_section(REVIEW, "Model fitted at tt and at the corner", lines + [""])
 
     # Run the 300-sample trims (long)
     if "trim" in wanted:
@@ -336,7 +340,7 @@ def main():
                                  int(np.sum((good < -6.5) | (good > -5.5))))])
         else:
             lines += [f"No sample printed dc_gain_db (folder {folder.parent})."]
-        replace_section(DOCUMENT, "DC-gain spread over 200 samples", lines + [""])
+        replace_section(REVIEW, "DC-gain spread over 200 samples", lines + [""])
 
     # Take THD at the fs crossing (design review R5.3)
     if "thd-fs" in wanted:
@@ -347,8 +351,8 @@ def main():
         lines = [title, "-" * len(title), "", f"``signoff sim {CROSSINGS} thd --corner {FS_CROSSING}``, four",
                  "extracted OTAs, code 16, 10 Hz at 30 mV (design review R5.3).", "",
                  f"``{line}``" if line else f"The run printed no figures: {log.strip()[-300:]}", ""]
-        replace_section(DOCUMENT, title, lines)
-    print(f"records: wrote {DOCUMENT}", flush=True)
+        replace_section(REVIEW, title, lines)
+    print(f"records: wrote {DOCUMENT} and {REVIEW}", flush=True)
 
 
 def figures_deck(folder):

@@ -25,7 +25,8 @@ let i_shunt_pa = 1e12*@m.xota.xm5c.msky130_fd_pr__nfet_01v8_lvt[id]
 let load_share = i_load_pa/i_pair_pa
 print i_pair_pa i_load_pa i_load2_pa i_shunt_pa load_share
 """
-KEPT_SECTIONS = ("Crossings", "Layout review runs")
+KEPT_SECTIONS = ("Crossings", "Layout review runs", "Model against temperature", "Model fitted at tt and at the corner",
+                 "THD at the fs crossing", "DC-gain spread over 200 samples")
 STANDIN = """* ibf_ota stand-in: 9.4 nS into 100 GOhm
 .subckt ibf_ota inp inn out vbp vdd vss
 Gota vss out inp inn 9.4n

@@ -65,12 +65,12 @@ an LVS match of 70 devices and 6 ports, and 73.8 dB of gain at ss_cold against 6
 | Output offset from the common-mode level, untrimmed, every corner (reported) | no limit | 0.13031 mV | tt | measured with extracted OTAs (stretch) |
 | Output offset, untrimmed: mean and 3 sigma over mismatch at typical (reported) | no limit | -5.9133 mV | tt, 3sigma of 20 samples | measured with extracted OTAs (stretch) |
 
-![Filter response after trim](doc/plots/filter_response.png)
+![Trimmed response at the corners, transistors and model](doc/plots/response_corners.png)
 
-At 27 C the untrimmed cutoff (code 16) is 153 Hz at tt, 137 Hz at ss_cold and 173 Hz at ff_hot,
-and the trim brings each to 149 to 151 Hz with codes 15, 22 and 7; over mismatch the codes run
-from 5 to 27. The plot and these figures come from the trim bench on schematics, before the OTA
-was drawn, and have not been made again with the extracted OTAs.
+At 27 C the untrimmed cutoff (code 16) is 152.8 Hz at tt, 136.5 Hz at ss_cold and 172.2 Hz at
+ff_hot, and the trim brings each to 149 to 151 Hz with codes 15, 23 and 7 (trim bench, extracted
+OTAs). The plot shows the trimmed responses at each corner's own temperature, transistors and the
+Verilog-A model fitted there, from the model bench runs of `make records` (doc/records.rst).
 
 ![The drawn OTA, from build/layout/ibf_ota.gds](doc/plots/ibf_ota_layout.png)
 
@@ -81,8 +81,9 @@ segments alternate between its units; the tails and shunt-bias sources as single
 ## Quick start
 
 You need, beforehand, the tools of the design machines: the SKY130 kit under `$PDK_ROOT`
-(`$PDK_ROOT/sky130A`), `signoff` (the sign-off command), ngspice 45, Magic, netgen and KLayout
-(which `signoff` drives for extraction, LVS and DRC), GNU make, and Python 3.11 with pip. Each of
+(`$PDK_ROOT/sky130A`), `signoff` (the sign-off command), ngspice 45, OpenVAF (which compiles the
+Verilog-A model), Magic, netgen and KLayout (which `signoff` drives for extraction, LVS and DRC),
+GNU make, and Python 3.11 with pip. Each of
 the two commands below installs the Python packages it imports (numpy, matplotlib, pytest, gdstk,
 from `requirements.txt`) before it runs, so they work in a clean clone with an empty HOME or in a
 fresh virtual environment. From the project's root:
@@ -92,12 +93,19 @@ fresh virtual environment. From the project's root:
 | `make filter` | draws the OTA, then runs the whole filter at typical with four extracted OTAs (AC response, production trim, the 10 Hz + 300 Hz function test) and prints its figures |
 | `make test` | runs the unit tests of the measurement code |
 
-`make build` rebuilds the generated netlists, the OTA's layout (build/layout/ibf_ota.gds) and the
-gm/ID tables, and `make signoff` runs the whole sign-off of the filter. Runs that are made once,
+`make build` rebuilds the generated netlists, the OTA's layout (build/layout/ibf_ota.gds), the
+compiled Verilog-A model (build/model/ibf_filter.osdi) and the gm/ID tables, and `make signoff`
+runs the whole sign-off of the filter. The datasheet is doc/datasheet.rst, and the guide for a
+production tester is doc/production_trim.rst. Runs that are made once,
 outside CI, and recorded in doc/review_runs.rst: `make review` repeats the runs of the design
 review (about 50 minutes with five simulations side by side), `make crossings` runs each block's
 shortest bench at the crossings of the corners (about 10 minutes), and `make layout-review`
 compares the OTA's schematic with its extraction and reports the DC-gain spread over mismatch.
+`make records` runs the model bench at the three corners and the long records on the model (all
+32 codes, an ECG-like record with a 300 Hz interferer, THD against amplitude, the noise density,
+the model against temperature and fitted at tt against the corners), about 20 minutes; `make
+records-trim` trims 300 mismatch samples at ss_cold and at ff_hot on transistors (about two and a
+half hours on four cores). Both write doc/records.rst and the plots in doc/plots/.
 
 Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`. CI (`.ci/run`) installs the Python
@@ -108,8 +116,8 @@ prints `signoff/pending`.
 
 | pin | direction | level | use |
 |---|---|---|---|
-| vin | in | vcm +- 100 mV | signal from the preamplifier |
-| vout | out | vcm +- 30 mV | filtered signal, V3; drives up to 0.5 pF |
+| vin | in | vcm +- 100 mV (THD 0.63 % at 10 Hz, transistors at tt) | signal from the preamplifier |
+| vout | out | vcm +- 50 mV, half of vin | filtered signal, V3; drives up to 0.5 pF |
 | vcm | in | 0.45 V | signal common mode |
 | iref | in | sinks 0.7 nA at 27 C | PTAT reference, Iref0 T / 300.15 K; not counted in supply power |
 | b4 to b0 | in | 0 or vdd | trim code, static |
@@ -130,11 +138,13 @@ output offset is not trimmed.
 |---|---|
 | ip/ | one block a file: ibf_ota, ibf_bias and ibf_filter by hand; ibf_trim_dac and ibf_caps typed out by the generators beside them |
 | layout/ | the OTA's layout script (gdstk) and the script that draws its picture from the GDS |
+| model/ | the Verilog-A model of the filter (OpenVAF) |
 | benches/ | plain ngspice decks of the sign-off benches |
-| ibf/ | measurement code (waveform reader, cutoff, peaking, THD, noise, trim search), the command benches, the gm/ID sweep and the operating-point listing |
+| ibf/ | measurement code (waveform reader, cutoff, peaking, THD, noise, trim search), the command benches, the model fit and its bench, the long records, the gm/ID sweep and the operating-point listing |
 | signoff/ | the sign-off configurations (the filter, and the drawn OTA on its own), the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` |
-| scripts/ | the review, crossing and layout-review runs, the response plot |
+| records/ | the configuration of the long records, run by `make records` |
+| scripts/ | the review, crossing, layout-review and record runs, the datasheet's specification table |
 | doc/ | design review, review runs, notes on design failures, plots |
 | tests/ | unit tests; tests/cases holds the inputs the project writes itself, tests/faults the planted faults |
 

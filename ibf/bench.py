@@ -76,14 +76,21 @@ def bits(code):
 
 def stimulus(corner, code, source, pd="0"):
     """The filter with its bench sources: vin and vcm through 10 kOhm, pins through 1 kOhm."""
+    return supplies(corner, code, pd) + f"""{source}
+Rsig sig vin 10k
+Vcmsrc cmsrc 0 {VCM}
+Rcm cmsrc vcm 10k
+XDUT vin vout vcm iref b4 b3 b2 b1 b0 pd vdd 0 ibf_filter
+Cload vout 0 0.5p
+"""
+
+
+def supplies(corner, code, pd="0"):
+    """Supply, PTAT reference, and the trim bits and pd through 1 kOhm."""
     levels = [f"{corner.vdd * bit:g}" for bit in bits(code)]
     return f"""
 .param vcm={VCM} iref0={IREF0}
 Vdd vdd 0 {corner.vdd:g}
-{source}
-Rsig sig vin 10k
-Vcmsrc cmsrc 0 {VCM}
-Rcm cmsrc vcm 10k
 Bref 0 iref i = iref0*(temper + 273.15)/300.15
 Vb4 b4s 0 {levels[0]}
 Vb3 b3s 0 {levels[1]}
@@ -97,8 +104,6 @@ Rb2 b2s b2 1k
 Rb1 b1s b1 1k
 Rb0 b0s b0 1k
 Rpd pds pd 1k
-XDUT vin vout vcm iref b4 b3 b2 b1 b0 pd vdd 0 ibf_filter
-Cload vout 0 0.5p
 """
 
 

@@ -40,23 +40,7 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 def characterise_body(corner):
     """One OTA at the follower's operating point for AC, one into a noiseless 1 MOhm for DC and
     noise, the DAC read at its output, and the three capacitor cells, all at code 16."""
-    levels = [f"{corner.vdd * bit:g}" for bit in bench.bits(bench.MID_CODE)]
-    return f"""
-.param vcm={VCM} iref0={bench.IREF0}
-Vdd vdd 0 {corner.vdd:g}
-Bref 0 iref i = iref0*(temper + 273.15)/300.15
-Vb4 b4s 0 {levels[0]}
-Vb3 b3s 0 {levels[1]}
-Vb2 b2s 0 {levels[2]}
-Vb1 b1s 0 {levels[3]}
-Vb0 b0s 0 {levels[4]}
-Vpd pds 0 0
-Rb4 b4s b4 1k
-Rb3 b3s b3 1k
-Rb2 b2s b2 1k
-Rb1 b1s b1 1k
-Rb0 b0s b0 1k
-Rpd pds pd 1k
+    return bench.supplies(corner, bench.MID_CODE) + f"""
 XDAC iref b4 b3 b2 b1 b0 pd idac vdd 0 ibf_trim_dac
 Vread idac ibias 0
 XBIAS ibias pd vbp vdd 0 ibf_bias

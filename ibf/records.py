@@ -105,8 +105,9 @@ def record_ecg(corner):
     clean = np.interp(grid, time, wave)
     gain = 10 ** (modelbench.model_response(corner, parameters, code, corner.temp)["dc_db"] / 20)
     ideal = butterworth(grid, clean, gain)
-    tones_in = measure.tone_amplitudes(grid, vin - clean, [ECG_INTERFERER_HZ], grid[0], grid[-1] + ECG_STEP_S)
-    tones_out = measure.tone_amplitudes(grid, vout - ideal, [ECG_INTERFERER_HZ], grid[0], grid[-1] + ECG_STEP_S)
+    # The Gaussian waves carry nothing at 300 Hz, so the tone is read from the raw records
+    tones_in = measure.tone_amplitudes(t, table["v(sig)"].real, [ECG_INTERFERER_HZ], *ECG_WINDOW_S)
+    tones_out = measure.tone_amplitudes(t, table["v(vout)"].real, [ECG_INTERFERER_HZ], *ECG_WINDOW_S)
     error = vout - ideal
     save(corner, "ecg_record", {"corner": corner.name, "code": code, "card": parameters.card(),
                                 "time": grid.tolist(), "vin": vin.tolist(), "vout": vout.tolist(),

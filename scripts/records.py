@@ -73,6 +73,21 @@ def load(folder, name):
     return json.loads(path.read_text()) if path.is_file() else None
 
 
+def put(document, title, lines):
+    """A section into a document, without trailing blank lines."""
+    while lines and not lines[-1]:
+        lines = lines[:-1]
+    replace_section(document, title, lines)
+
+
+def finish(figure, axis, path, which="major", size=8):
+    axis.grid(alpha=0.3, which=which)
+    axis.legend(fontsize=size)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def plot_codes(data, path):
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     axis.plot(range(32), data["model_fc_hz"], "o-", markersize=3, label="model")
@@ -80,11 +95,7 @@ def plot_codes(data, path):
     axis.plot(codes, list(data["transistor_fc_hz"].values()), "s", color="C3", label="transistors (extracted OTA)")
     axis.axhspan(144, 156, color="0.9", label="fc_trimmed limits")
     axis.set(xlabel="trim code", ylabel="cutoff (Hz)", title=f"Cutoff against code, {data['corner']}")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    finish(figure, axis, path)
 
 
 def plot_ecg(data, path):
@@ -96,11 +107,7 @@ def plot_ecg(data, path):
     axis.plot(time[keep], 1e3 * np.asarray(data["ideal"])[keep], "--", lw=0.8, color="C3",
               label="ideal Butterworth, clean input")
     axis.set(xlabel="time (s)", ylabel="about vcm (mV)", title=f"ECG-like record, code {data['code']}")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    finish(figure, axis, path)
 
 
 def plot_thd(data, path):
@@ -111,11 +118,7 @@ def plot_thd(data, path):
     axis.axhline(1.0, color="0.5", lw=0.8)
     axis.axvline(30, color="0.7", lw=0.8, ls=":")
     axis.set(xlabel="input amplitude at 10 Hz (mV)", ylabel="THD (%)", title="THD against amplitude, tt, code 16")
-    axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    finish(figure, axis, path, which="both")
 
 
 def plot_noise(data, path):
@@ -124,11 +127,7 @@ def plot_noise(data, path):
         axis.loglog(data[key]["frequency"], 1e9 * np.asarray(data[key]["density"]), label=label)
     axis.axvspan(0.5, 150, color="0.93", label="noise row band")
     axis.set(xlabel="frequency (Hz)", ylabel="output noise (nV/sqrt(Hz))", title="Output noise density, tt, code 16")
-    axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    finish(figure, axis, path, which="both")
 
 
 def plot_wide(data, path):
@@ -138,11 +137,7 @@ def plot_wide(data, path):
         axis.semilogx(data[key]["frequency"], gain - gain[0], style, label=label)
     axis.set(xlabel="frequency (Hz)", ylabel="gain re DC (dB)", ylim=(-120, 5),
              title="Response to 100 kHz, tt, code 16")
-    axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    finish(figure, axis, path, which="both")
 
 
 def plot_histogram(codes, path):
@@ -152,11 +147,7 @@ def plot_histogram(codes, path):
         axis.hist(values, bins=bins, alpha=0.6, label=f"{corner}, {len(values)} samples")
     axis.set(xlabel="trimmed code", ylabel="samples", xlim=(-0.5, 31.5),
              title="Trimmed code over mismatch, transistors at 27 C")
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    finish(figure, axis, path)
 
 
 def plot_corners(folders, path):
@@ -169,11 +160,7 @@ def plot_corners(folders, path):
             label = f"{corner} code {code}, " + ("transistors" if style == "-" else "model")
             axis.semilogx(frequency, 20 * np.log10(gain), style, color=f"C{index}", lw=1, label=label)
     axis.set(xlabel="frequency (Hz)", ylabel="gain (dB)", ylim=(-45, 0), title="Trimmed response at the corners")
-    axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    finish(figure, axis, path, which="both", size=7)
 
 
 def trim_codes(corner):
@@ -242,7 +229,7 @@ def main():
         lines += rst_table(("corner", "code", "fc transistors (Hz)", "fc model (Hz)", "fc_err_pct", "g300_err_db",
                             "vn model (uVrms)", "1 % THD (mV)", "dr_db"), rows)
         lines += ["", ".. image:: plots/response_corners.png", ""]
-        replace_section(DOCUMENT, "Model bench at the corners", lines)
+        put(DOCUMENT, "Model bench at the corners", lines)
 
     for name, plot, plotter, intro in (
             ("codes", "fc_vs_code.png", plot_codes, "All 32 codes on the model fitted at tt, 27 C, with transistor "
@@ -278,7 +265,7 @@ def main():
         plots = [plot] if plotter and data else []
         if name == "noise" and data and "wide_model" in data:
             plots.append("response_wide.png")
-        replace_section(REVIEW if name == "tempco" else DOCUMENT, title,
+        put(REVIEW if name == "tempco" else DOCUMENT, title,
                         section(title, [intro, "", f"Run: {command}."], found, plots))
 
     # Check the model at the extremes, fitted at tt and at the corner
@@ -300,7 +287,7 @@ def main():
                  "the pole by its temperature slopes only (design review R4.1).", ""]
         lines += rst_table(("corner", "code", "fc transistors (Hz)", "fc own fit (Hz)", "error own (%)",
                             "fc tt fit (Hz)", "error tt (%)"), rows)
-        replace_section(REVIEW, "Model fitted at tt and at the corner", lines + [""])
+        put(REVIEW, "Model fitted at tt and at the corner", lines + [""])
 
     # Run the 300-sample trims (long)
     if "trim" in wanted:
@@ -321,7 +308,7 @@ def main():
         lines += rst_table(("corner", "samples trimmed", "samples failed", "lowest code", "highest code",
                             "samples at 0 or 31"), rows)
         lines += ["", ".. image:: plots/trim_histogram.png", ""]
-        replace_section(DOCUMENT, "Trimmed code over mismatch", lines)
+        put(DOCUMENT, "Trimmed code over mismatch", lines)
     # Bound the DC-gain spread with 200 samples (design review R5.1)
     if "spread" in wanted:
         folder = run(MAIN, "filter_ac", "tt", WORK / "spread_tt", samples=SPREAD_SAMPLES, jobs=args.jobs)
@@ -340,7 +327,7 @@ def main():
                                  int(np.sum((good < -6.5) | (good > -5.5))))])
         else:
             lines += [f"No sample printed dc_gain_db (folder {folder.parent})."]
-        replace_section(REVIEW, "DC-gain spread over 200 samples", lines + [""])
+        put(REVIEW, "DC-gain spread over 200 samples", lines + [""])
 
     # Take THD at the fs crossing (design review R5.3)
     if "thd-fs" in wanted:
@@ -351,7 +338,7 @@ def main():
         lines = [title, "-" * len(title), "", f"``signoff sim {CROSSINGS} thd --corner {FS_CROSSING}``, four",
                  "extracted OTAs, code 16, 10 Hz at 30 mV (design review R5.3).", "",
                  f"``{line}``" if line else f"The run printed no figures: {log.strip()[-300:]}", ""]
-        replace_section(REVIEW, title, lines)
+        put(REVIEW, title, lines)
     print(f"records: wrote {DOCUMENT} and {REVIEW}", flush=True)
 
 

@@ -194,7 +194,12 @@ ECG-like record
 
 .. image:: plots/ecg_record.png
 
-ECG_TEXT
+Five beats of an ECG-like record at 75 beats a minute (Gaussian P, Q, R, S and T waves, R =
+30 mV) with a 3 mV 300 Hz interferer, through the model fitted at tt and trimmed on the model
+(code 15) (*records*, section ECG-like record). The interferer leaves the output at 166 uV,
+19.1 dB below the passband gain; the output differs from the clean record through an ideal
+150 Hz Butterworth of the same DC gain by 119 uVrms, 0.8 % of its R wave, nearly all of it the
+interferer's residue. The R wave reads 15.13 mV against the ideal's 14.99 mV.
 
 Layout of the OTA
 ~~~~~~~~~~~~~~~~~

@@ -247,8 +247,9 @@ binding row fails at a locked corner by that reading; three budget and crossing 
      - medium
      - Report the spread rather than buy it down (three times the mirror area would put the
        mirror poles near 13 fc).
-     - *layout review*: sigma 0.167 dB at tt and 0.151 dB at ff_hot over 20 seeds (R4.3). A
-       200-sample run is not made yet; listed in signoff/pending with R4.3.
+     - *layout review*: sigma 0.167 dB at tt and 0.151 dB at ff_hot over 20 seeds (R4.3).
+       *records*: over 200 seeds at tt, sigma 0.178 dB (3 sigma 0.534 dB, over the budget), from
+       -6.429 to -5.530 dB, no sample outside the dc_gain row; listed in signoff/pending.
    * - R5.2
      - At ff_hot the MIM falls 11.5 % while the mirror-node capacitance hardly moves, so the
        mirror poles fall relative to the trimmed fc: about 2.3 degrees of phase error predicted

@@ -37,8 +37,9 @@ and the filter's wiring stay schematics with junction areas and estimated wire l
 table labels such a run "on the schematic", since not every block is drawn; the status column
 below says "with extracted OTAs" instead. The corners are tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C,
 caps high) and ff_hot (1.3 V, 70 C, caps low); mismatch rows take 20 fixed seeds at each corner.
-The run ends SIGNOFF OPEN: the Verilog-A model is not built yet, and signoff/pending lists it with
-everything else that is still open. The drawn OTA passes its own configuration,
+Every row is met, the Verilog-A model's among them. The run ends SIGNOFF OPEN: one of the planted
+faults is listed in signoff/pending as a miss (signoff reads it as unmeasured at one corner, not
+as failed), beside the design review's open budget items. The drawn OTA passes its own configuration,
 `signoff/ibf_ota.toml`, with SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic,
 an LVS match of 70 devices and 6 ports, and 73.8 dB of gain at ss_cold against 60 dB.
 
@@ -55,15 +56,15 @@ an LVS match of 70 devices and 6 ports, and 73.8 dB of gain at ss_cold against 6
 | THD for a 10 Hz input of 30 mV amplitude, every corner | at most 1 % | 0.04691 % | ff_hot | met with extracted OTAs |
 | Output noise integrated from 0.5 to 150 Hz, transistor .noise | at most 100 uVrms | 22.359 uVrms | tt | met with extracted OTAs |
 | Supply power at 1.2 V and 27 C, bench reference current excluded, from a transient | at most 45 nW | 26.583 nW | tt | met with extracted OTAs |
-| Verilog-A model cutoff against the transistors at the trimmed code, every corner (magnitude) | at most 3 % | - | - | not measured |
+| Verilog-A model cutoff against the transistors at the trimmed code, every corner (magnitude) | at most 3 % | 0.97034 % | ff_hot | met with extracted OTAs |
 | Stability: OTA phase margin as a unity-gain follower with its smallest integrator load, every corner | at least 60 deg | 87.735 deg | ff_hot | met with extracted OTAs |
 | Start-up: from the release of power-down until the output stays within 1 mV of its settled level, every corner | at most 50 ms | 29.09 ms | ss_cold | met with extracted OTAs |
-| Dynamic range: rms input amplitude at 1% THD over the integrated rms output noise referred to the input (model) | at least 55 dB | - | - | not measured (stretch) |
+| Dynamic range: rms input amplitude at 1% THD over the integrated rms output noise referred to the input (model) | at least 55 dB | 64.404 dB | ff_hot | met on the model fitted with extracted OTAs (stretch) |
 | Trimmed cutoff across 0 to 70 C against its 27 C value (magnitude) | at most 10 % | 4.0721 % | ss_cold | met with extracted OTAs (stretch) |
-| Cutoff error before trim (mid code), at 27 C, every corner (reported) | no limit | 1.8457 % | tt temp=27 | measured with extracted OTAs (stretch) |
-| Cutoff error before trim, mean and 3 sigma over mismatch at 27 C (reported) | no limit | -5.9295 % | tt temp=27, 3sigma of 20 samples | measured with extracted OTAs (stretch) |
-| Output offset from the common-mode level, untrimmed, every corner (reported) | no limit | 0.13031 mV | tt | measured with extracted OTAs (stretch) |
-| Output offset, untrimmed: mean and 3 sigma over mismatch at typical (reported) | no limit | -5.9133 mV | tt, 3sigma of 20 samples | measured with extracted OTAs (stretch) |
+| Cutoff error before trim (mid code), at 27 C, every corner (reported) | no limit | -9.0078 to 14.804 % | ss_cold to ff_hot | measured with extracted OTAs (stretch) |
+| Cutoff error before trim, mean and 3 sigma over mismatch at 27 C (reported) | no limit | -5.9295 to 9.093 % | tt, mean -/+ 3 sigma of 20 samples | measured with extracted OTAs (stretch) |
+| Output offset from the common-mode level, untrimmed, every corner (reported) | no limit | 0.058629 to 0.36552 mV | over the corners | measured with extracted OTAs (stretch) |
+| Output offset, untrimmed: mean and 3 sigma over mismatch at typical (reported) | no limit | -5.9133 to 6.5205 mV | tt, mean -/+ 3 sigma of 20 samples | measured with extracted OTAs (stretch) |
 
 ![Trimmed response at the corners, transistors and model](doc/plots/response_corners.png)
 

@@ -241,8 +241,13 @@ def production_trim(corner, temp=TRIM_TEMP):
         values = session.run(*alter_code(corner, code), f"ac lin 3 {TONE_REF_HZ:g} {TONE_HZ:g}",
                              "let tone = abs(v(vout))", "let tone_ref = tone[0]", "let tone_top = tone[2]",
                              "print tone_ref tone_top")
-        return measure.fc_from_tone(TONE_REF_HZ, value(values, "tone_ref", session.log_path),
-                                    TONE_HZ, value(values, "tone_top", session.log_path))
+        try:
+            return measure.fc_from_tone(TONE_REF_HZ, value(values, "tone_ref", session.log_path),
+                                        TONE_HZ, value(values, "tone_top", session.log_path))
+        except measure.ToneNotAttenuated as error:
+            # Take a tone lifted by peaking as a cutoff above the tones' reach
+            print(f"bench: code {code}: {error}; its cutoff lies above the tones' reach", flush=True)
+            return math.inf
 
     def sweep_cutoff(code):
         session.run(*alter_code(corner, code), *sweep_commands(f"sweep_{code}"))
@@ -277,8 +282,12 @@ def bench_trim(corner):
     result = production_trim(corner)
     error_untrimmed = 100.0 * (result.fc_untrimmed_hz / TARGET_HZ - 1)
     figures = {"fc_hz": result.fc_hz, "code": result.code, "fc_tone_hz": result.fc_tone_hz,
-               "fc_untrimmed_hz": result.fc_untrimmed_hz, "err_untrimmed_pct": error_untrimmed,
-               "fc_code0_tone_hz": result.search.measured[0], "fc_code31_tone_hz": result.search.measured[31]}
+               "fc_untrimmed_hz": result.fc_untrimmed_hz, "err_untrimmed_pct": error_untrimmed}
+
+    # Print the ends where the tones reach them
+    for code in (0, 31):
+        if math.isfinite(result.search.measured[code]):
+            figures[f"fc_code{code}_tone_hz"] = result.search.measured[code]
     return figures
 
 

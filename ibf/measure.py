@@ -139,6 +139,13 @@ def rms_noise(f, density, f_lo, f_hi):
     return float(math.sqrt(power))
 
 
+class ToneNotAttenuated(ValueError):
+    """A tone that the filter passes at or above its reference level: the cutoff lies beyond reach.
+
+    Passband peaking can lift a tone well below the cutoff above the reference.
+    """
+
+
 def fc_from_tone(f_ref, a_ref, f_tone, a_tone, order=3):
     """Cutoff of a Butterworth of that order with the measured gain ratio a_tone / a_ref.
 
@@ -155,7 +162,7 @@ def fc_from_tone(f_ref, a_ref, f_tone, a_tone, order=3):
     if not f_tone > f_ref:
         raise ValueError(f"f_tone {f_tone:.6g} Hz must lie above f_ref {f_ref:.6g} Hz")
     if not a_tone < a_ref:
-        raise ValueError(
+        raise ToneNotAttenuated(
             f"tone amplitude {a_tone:.6g} is not below the reference {a_ref:.6g}: no cutoff")
 
     # Solve 1 + (f_tone/fc)^2n = r^2 (1 + (f_ref/fc)^2n)

@@ -28,7 +28,8 @@ class TrimResult:
 def search(measure, target_hz, codes=range(32)):
     """Find the code whose measured cutoff lies nearest target_hz, closed loop.
 
-    `measure(code)` returns the cutoff in Hz measured at that code. The search measures the
+    `measure(code)` returns the cutoff in Hz measured at that code, or math.inf where the
+    measurement can only tell that the cutoff lies above its reach. The search measures the
     lowest and highest codes, raises TrimOutOfRange when the target lies outside them, takes
     the direction (cutoff rising or falling with code) from those two, bisects on measured
     cutoffs, then measures the codes either side of the final bracket and keeps the nearest
@@ -54,7 +55,7 @@ def search(measure, target_hz, codes=range(32)):
         code = codes[index]
         if code not in measured:
             value = float(measure(code))
-            if not (math.isfinite(value) and value > 0):
+            if not (value > 0 and (math.isfinite(value) or value == math.inf)):
                 raise TrimError(f"code {code} measured a cutoff of {value} Hz")
             measured[code] = value
         return measured[code]

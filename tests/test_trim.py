@@ -129,7 +129,18 @@ def test_fewer_codes():
     assert result.code == 8 and set(result.measured) <= set(codes)
 
 
-@pytest.mark.parametrize("value", [float("nan"), 0.0, -150.0])
+def test_cutoffs_beyond_reach_at_the_high_codes():
+    # Take the codes above 27 as beyond the measurement's reach, as the tones read them under peaking
+    plain = plant(-0.15)
+
+    def cutoff(code):
+        return math.inf if code > 27 else plain(code)
+    result = search(cutoff, TARGET_HZ, CODES)
+    assert result.code == brute_force(plain)
+    assert result.measured[31] == math.inf
+
+
+@pytest.mark.parametrize("value", [float("nan"), 0.0, -150.0, -math.inf])
 def test_unusable_measurement_fails(value):
     with pytest.raises(TrimError, match="code 0 measured"):
         search(lambda code: value, TARGET_HZ, CODES)

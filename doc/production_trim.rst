@@ -177,9 +177,14 @@ A die fails the trim in these cases, and no code is stored for it:
 
 - out of range: 150 Hz lies outside the cutoffs at codes 0 and 31
 - codes 0 and 31 read the same cutoff (check the bit pins and iref)
-- a reading has no cutoff, or falls off more steeply than third order (check vout's load and
-  the tones)
+- a reading falls off more steeply than third order (check vout's load and the tones)
 - code 0 does not repeat within the tolerance
+
+A code whose 150 Hz tone is not below the 10 Hz tone is not a failure: at a fast corner code 31
+puts the cutoff near 240 Hz, and the passband's peaking can lift the 150 Hz tone above the
+reference. The search takes such a code as a cutoff above the tones' reach and goes on; it is
+never the chosen code. Store it as "above reach". In the first 300-sample run at ff_hot this
+stopped 7 dice before the search learned it.
 
 Figures of the sign-off run
 ---------------------------

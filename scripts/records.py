@@ -304,7 +304,10 @@ def main():
         plot_histogram(codes, PLOTS / "trim_histogram.png")
         lines = ["Trimmed code over mismatch", "--------------------------", "",
                  f"``signoff sim {MAIN} trim --corner CORNER --samples {TRIM_SAMPLES}``, transistors with the",
-                 "extracted OTA, trimmed at 27 C, fixed seeds (design review R2.1: no sample at code 0 or 31).", ""]
+                 "extracted OTA, trimmed at 27 C, fixed seeds (design review R2.1: no sample at code 0 or 31).",
+                 "The first ff_hot run, before the trim took a tone lifted by peaking at code 31 as a cutoff",
+                 "above the tones' reach, failed 7 of its 300 samples (design note: Trim: a tone lifted by",
+                 "peaking at code 31); the table reads the run made after the fix.", ""]
         lines += rst_table(("corner", "samples trimmed", "samples failed", "lowest code", "highest code",
                             "samples at 0 or 31"), rows)
         lines += ["", ".. image:: plots/trim_histogram.png", ""]

@@ -58,8 +58,10 @@ say which runs simulated the extracted OTA.
      - Bias master 400 um2 (the tail composite); DAC reference of 62 units; nominal centred so
        that tt trims to code 14 or 15.
      - *sign-off*: fc_trimmed_mc, 20 samples at each corner: 148.7 to 151.3 Hz, met; codes
-       12 to 19 at tt, 19 to 27 at ss_cold, 5 to 11 at ff_hot. The 300-sample histograms at
-       ss_cold and ff_hot are not run yet (listed in signoff/pending).
+       12 to 19 at tt, 19 to 27 at ss_cold, 5 to 11 at ff_hot. *records*: 300 samples at
+       ss_cold and at ff_hot (extracted OTA) trim to codes 17 to 27 and 3 to 11, none at 0 or
+       31, 148.6 to 151.4 Hz; the first ff_hot run failed 7 samples on a tone lifted by peaking
+       at code 31, mended in the trim (design note: Trim: a tone lifted by peaking at code 31).
    * - R2.2
      - Gate-switched DAC branches leak at ff_hot (an off unit at VGS = 0 still carries 5 to 60 %
        of its 11 pA), so code 0 reads high and the steps shrink.

@@ -307,7 +307,9 @@ def main():
                  "extracted OTA, trimmed at 27 C, fixed seeds (design review R2.1: no sample at code 0 or 31).",
                  "The first ff_hot run, before the trim took a tone lifted by peaking at code 31 as a cutoff",
                  "above the tones' reach, failed 7 of its 300 samples (design note: Trim: a tone lifted by",
-                 "peaking at code 31); the table reads the run made after the fix.", ""]
+                 "peaking at code 31); the table reads the ff_hot run made after the fix, in which 7 samples",
+                 "read code 31 as above the tones' reach. The ss_cold run, made before the fix, met no such",
+                 "code.", ""]
         lines += rst_table(("corner", "samples trimmed", "samples failed", "lowest code", "highest code",
                             "samples at 0 or 31"), rows)
         lines += ["", ".. image:: plots/trim_histogram.png", ""]

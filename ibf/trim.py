@@ -55,7 +55,8 @@ def search(measure, target_hz, codes=range(32)):
         code = codes[index]
         if code not in measured:
             value = float(measure(code))
-            if not (value > 0 and (math.isfinite(value) or value == math.inf)):
+            # Refuse nan, zero and negatives; +inf stands for a cutoff beyond the measurement's reach
+            if not value > 0:
                 raise TrimError(f"code {code} measured a cutoff of {value} Hz")
             measured[code] = value
         return measured[code]

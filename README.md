@@ -117,7 +117,7 @@ prints `signoff/pending`.
 
 | pin | direction | level | use |
 |---|---|---|---|
-| vin | in | vcm +- 100 mV (THD 0.63 % at 10 Hz, transistors at tt) | signal from the preamplifier |
+| vin | in | vcm +- 100 mV (THD 0.63 % at 10 Hz: THD record of `make records`, extracted OTAs at tt) | signal from the preamplifier |
 | vout | out | vcm +- 50 mV, half of vin | filtered signal, V3; drives up to 0.5 pF |
 | vcm | in | 0.45 V | signal common mode |
 | iref | in | sinks 0.7 nA at 27 C | PTAT reference, Iref0 T / 300.15 K; not counted in supply power |

@@ -2,7 +2,7 @@
 
 CONFIG := signoff/illbeatfilter.toml
 PYTHON := python3
-GENERATED := ip/ibf_caps.spice ip/ibf_trim_dac.spice
+GENERATED := ip/ibf_bias.spice ip/ibf_caps.spice ip/ibf_trim_dac.spice
 
 .PHONY: all build netlists layout layout-plot model gmid test filter signoff review layout-review crossings records records-trim cpu clean deps
 
@@ -13,6 +13,7 @@ build: netlists layout model gmid
 
 netlists:
 	@mkdir -p build/gen
+	$(PYTHON) ip/gen_ibf_bias.py --output build/gen/ibf_bias.spice
 	$(PYTHON) ip/gen_ibf_caps.py --output build/gen/ibf_caps.spice
 	$(PYTHON) ip/gen_ibf_trim_dac.py --output build/gen/ibf_trim_dac.spice
 	@for file in $(GENERATED); do \

@@ -26,8 +26,10 @@ Rb2 b2s b2 1k
 Rb1 b1s b1 1k
 Rb0 b0s b0 1k
 Rpd pds pd 1k
+Veeg eegs 0 0
+Reeg eegs eeg 1k
 
-XDUT vin vout vcm iref b4 b3 b2 b1 b0 pd vdd 0 ibf_filter
+XDUT vin vout vcm iref b4 b3 b2 b1 b0 pd eeg vdd 0 ibf_filter
 Cload vout 0 0.5p
 
 * signal

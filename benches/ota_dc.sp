@@ -20,14 +20,16 @@ Rb2 b2s b2 1k
 Rb1 b1s b1 1k
 Rb0 b0s b0 1k
 Rpd pds pd 1k
+Veeg eegs 0 0
+Reeg eegs eeg 1k
 XDAC iref b4 b3 b2 b1 b0 pd ibias vdd 0 ibf_trim_dac
-XBIAS ibias pd vbp vdd 0 ibf_bias
+XBIAS ibias pd eeg vbp vbn vdd 0 ibf_bias
 
 * OTA with inn and out held at vcm, inp swept
 Vcm0 cm 0 {vcm}
 Vdiff inp cm 0
 Vhold out 0 {vcm}
-XOTA inp cm out vbp vdd 0 ibf_ota
+XOTA inp cm out vbp vbn vdd 0 ibf_ota
 
 .control
 set wr_singlescale

@@ -1,11 +1,11 @@
-* power supply current at code 16
+* power supply current at code 16 in both ranges
 .include ip/ibf_ota.spice
 .include ip/ibf_bias.spice
 .include ip/ibf_trim_dac.spice
 .include ip/ibf_caps.spice
 .include ip/ibf_filter.spice
 
-.param vcm=0.45 iref0=0.7n
+.param vcm=0.45 iref0=0.7n eeg=0
 
 * supply, reference and vcm
 Vdd vdd 0 {vdd}
@@ -26,8 +26,10 @@ Rb2 b2s b2 1k
 Rb1 b1s b1 1k
 Rb0 b0s b0 1k
 Rpd pds pd 1k
+Veeg eegs 0 {vdd*eeg}
+Reeg eegs eeg 1k
 
-XDUT vin vout vcm iref b4 b3 b2 b1 b0 pd vdd 0 ibf_filter
+XDUT vin vout vcm iref b4 b3 b2 b1 b0 pd eeg vdd 0 ibf_filter
 Cload vout 0 0.5p
 
 * signal at rest; pd asserted at 30 ms with a 1 us edge
@@ -35,14 +37,24 @@ Vsig sig 0 {vcm}
 Vpd pds 0 pwl(0 0 30m 0 30.001m {vdd})
 
 .control
-tran 50u 60m 0 50u
-meas tran ivdd avg i(Vdd) from=10m to=30m
-let power_nw = -1e9*ivdd*v(vdd)[0]
-print power_nw
+* Run ECG, then EEG (eeg = 1)
+foreach range 0 1
+  if $range = 0
+    set tag = ""
+  else
+    set tag = "_eeg"
+  end
+  alterparam eeg=$range
+  reset
+  tran 50u 60m 0 50u
+  meas tran ivdd{$tag} avg i(Vdd) from=10m to=30m
+  let power_nw = -1e9*ivdd{$tag}*v(vdd)[0]
+  echo "power{$tag}_nw = $&power_nw"
 
-* power-down current, reached by transient: a pd operating point of the extracted OTA fails
-meas tran ipd avg i(Vdd) from=45m to=60m
-let pd_na = -1e9*ipd
-print pd_na
+  * power-down current, reached by transient: a pd operating point of the extracted OTA fails
+  meas tran ipd{$tag} avg i(Vdd) from=45m to=60m
+  let pd_na = -1e9*ipd{$tag}
+  echo "pd{$tag}_na = $&pd_na"
+end
 .endc
 .end

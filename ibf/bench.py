@@ -74,19 +74,22 @@ def bits(code):
     return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
 
 
-def stimulus(corner, code, source, pd="0"):
+def stimulus(corner, code, source, pd="0", eeg="0"):
     """The filter with its bench sources: vin and vcm through 10 kOhm, pins through 1 kOhm."""
-    return supplies(corner, code, pd) + f"""{source}
+    return supplies(corner, code, pd, eeg) + f"""{source}
 Rsig sig vin 10k
 Vcmsrc cmsrc 0 {VCM}
 Rcm cmsrc vcm 10k
-XDUT vin vout vcm iref b4 b3 b2 b1 b0 pd vdd 0 ibf_filter
+XDUT vin vout vcm iref b4 b3 b2 b1 b0 pd eeg vdd 0 ibf_filter
 Cload vout 0 0.5p
 """
 
 
-def supplies(corner, code, pd="0"):
-    """Supply, PTAT reference, and the trim bits and pd through 1 kOhm."""
+def supplies(corner, code, pd="0", eeg="0"):
+    """Supply, PTAT reference, and the trim bits, pd and eeg through 1 kOhm.
+
+    pd and eeg are source values: a level in volts or a pwl(...) waveform.
+    """
     levels = [f"{corner.vdd * bit:g}" for bit in bits(code)]
     return f"""
 .param vcm={VCM} iref0={IREF0}
@@ -104,6 +107,8 @@ Rb2 b2s b2 1k
 Rb1 b1s b1 1k
 Rb0 b0s b0 1k
 Rpd pds pd 1k
+Veeg eegs 0 {eeg}
+Reeg eegs eeg 1k
 """
 
 
@@ -213,6 +218,7 @@ class Trim:
     fc_tone_hz: float
     fc_untrimmed_hz: float
     search: trim.TrimResult
+    out_of_range: bool = False
 
 
 def sweep_commands(name):
@@ -253,8 +259,14 @@ def production_trim(corner, temp=TRIM_TEMP):
         session.run(*alter_code(corner, code), *sweep_commands(f"sweep_{code}"))
         return sweep_cutoff_hz(corner.folder / f"sweep_{code}.txt")
 
-    # Search on measured tones
-    result = trim.search(tone_cutoff, TARGET_HZ)
+    # Search on measured tones; a die out of range is measured at the end code it stopped at
+    out_of_range = False
+    try:
+        result = trim.search(tone_cutoff, TARGET_HZ)
+    except trim.TrimOutOfRange as error:
+        print(f"bench: out of range: {error}; measuring code {error.code}", flush=True)
+        result = trim.TrimResult(code=error.code, fc_hz=error.fc_hz, measured=error.measured)
+        out_of_range = True
     print(f"bench: trim code {result.code} after {result.measurements} tone measurements: "
           + ", ".join(f"{code}:{fc:.2f}" for code, fc in result.measured.items()), flush=True)
 
@@ -269,7 +281,7 @@ def production_trim(corner, temp=TRIM_TEMP):
     trimmed = sweep_cutoff(result.code)
     untrimmed = sweep_cutoff(MID_CODE)
     session.close()
-    return Trim(result.code, trimmed, result.fc_hz, untrimmed, result)
+    return Trim(result.code, trimmed, result.fc_hz, untrimmed, result, out_of_range)
 
 
 def fine_cutoff(corner, code, temp, name):
@@ -281,8 +293,9 @@ def fine_cutoff(corner, code, temp, name):
 def bench_trim(corner):
     result = production_trim(corner)
     error_untrimmed = 100.0 * (result.fc_untrimmed_hz / TARGET_HZ - 1)
-    figures = {"fc_hz": result.fc_hz, "code": result.code, "fc_tone_hz": result.fc_tone_hz,
-               "fc_untrimmed_hz": result.fc_untrimmed_hz, "err_untrimmed_pct": error_untrimmed}
+    figures = {"fc_hz": result.fc_hz, "code": result.code, "out_of_range": int(result.out_of_range),
+               "fc_tone_hz": result.fc_tone_hz, "fc_untrimmed_hz": result.fc_untrimmed_hz,
+               "err_untrimmed_pct": error_untrimmed}
 
     # Print the ends where the tones reach them
     for code in (0, 31):

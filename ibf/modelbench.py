@@ -43,11 +43,11 @@ def characterise_body(corner):
     return bench.supplies(corner, bench.MID_CODE) + f"""
 XDAC iref b4 b3 b2 b1 b0 pd idac vdd 0 ibf_trim_dac
 Vread idac ibias 0
-XBIAS ibias pd vbp vdd 0 ibf_bias
+XBIAS ibias pd eeg vbp vbn vdd 0 ibf_bias
 
 * OTA for AC: + input driven, - input and output held through 1 F, loop closed at DC
 Vp inp 0 {VCM} ac 0
-XOTA inp inn out vbp vdd 0 ibf_ota
+XOTA inp inn out vbp vbn vdd 0 ibf_ota
 Lloop out inn 1e18
 Cinj inn inj 1
 Vinj inj 0 0 ac 0
@@ -58,7 +58,7 @@ Vhold hold 0 0 ac 0
 Vq inr 0 {VCM} ac 0
 Vramp inq inr pwl(0 0 {DC_RAMP_S[0]:g} {-DC_SPAN_V:g} {DC_RAMP_S[1]:g} {DC_SPAN_V:g})
 Vqn inqn 0 {VCM}
-XOTQ inq inqn outq vbp vdd 0 ibf_ota
+XOTQ inq inqn outq vbp vbn vdd 0 ibf_ota
 Vqh qh 0 {VCM}
 Gq outq qh outq qh 1u
 
@@ -283,7 +283,8 @@ def bench_model(corner):
     code = trimmed.code
     transistors = transistor_response(corner, code, corner.temp, f"transistor_{code}")
     modelled = model_response(corner, parameters, code, corner.temp)
-    figures = {"code": code, "fc_transistor_hz": transistors["fc_hz"], "fc_model_hz": modelled["fc_hz"],
+    figures = {"code": code, "out_of_range": int(trimmed.out_of_range),
+               "fc_transistor_hz": transistors["fc_hz"], "fc_model_hz": modelled["fc_hz"],
                "fc_err_pct": abs(modelled["fc_hz"] / transistors["fc_hz"] - 1) * 100,
                "g300_err_db": modelled["g300_db"] - transistors["g300_db"],
                "dc_gain_err_db": modelled["dc_db"] - transistors["dc_db"]}

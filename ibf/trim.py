@@ -9,7 +9,17 @@ class TrimError(ValueError):
 
 
 class TrimOutOfRange(TrimError):
-    """The target cutoff lies outside what the lowest and highest codes measure."""
+    """The target cutoff lies outside what the lowest and highest codes measure.
+
+    It carries the end code nearer the target, its cutoff and every code measured, so that a
+    bench can go on and measure the die at the code it stopped at.
+    """
+
+    def __init__(self, message, code, fc_hz, measured):
+        super().__init__(message)
+        self.code = code
+        self.fc_hz = fc_hz
+        self.measured = dict(measured)
 
 
 @dataclass(frozen=True)
@@ -30,7 +40,8 @@ def search(measure, target_hz, codes=range(32)):
 
     `measure(code)` returns the cutoff in Hz measured at that code, or math.inf where the
     measurement can only tell that the cutoff lies above its reach. The search measures the
-    lowest and highest codes, raises TrimOutOfRange when the target lies outside them, takes
+    lowest and highest codes, raises TrimOutOfRange (with the end code nearer the target) when
+    the target lies outside them, takes
     the direction (cutoff rising or falling with code) from those two, bisects on measured
     cutoffs, then measures the codes either side of the final bracket and keeps the nearest
     (the lower code on a tie). Each code is measured once; no code is computed from a
@@ -69,9 +80,11 @@ def search(measure, target_hz, codes=range(32)):
             f"codes {codes[low]} and {codes[high]} both measure {cutoff_low:.6g} Hz: "
             "the trim does not act")
     if not min(cutoff_low, cutoff_high) <= target <= max(cutoff_low, cutoff_high):
+        end = min((low, high), key=lambda index: abs(cutoff(index) - target))
         raise TrimOutOfRange(
             f"target {target:.6g} Hz lies outside the trim range: code {codes[low]} measures "
-            f"{cutoff_low:.6g} Hz and code {codes[high]} measures {cutoff_high:.6g} Hz")
+            f"{cutoff_low:.6g} Hz and code {codes[high]} measures {cutoff_high:.6g} Hz",
+            codes[end], cutoff(end), measured)
 
     # Take the direction from the ends
     direction = 1.0 if cutoff_high > cutoff_low else -1.0

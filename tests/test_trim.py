@@ -79,6 +79,11 @@ def test_offset_beyond_range_fails(offset):
     assert f"{cutoff(31):.6g} Hz" in str(failure.value)
     assert measure.calls == [0, 31]
 
+    # Check that it stops at the end nearer the target
+    end = 31 if offset > 0 else 0
+    assert (failure.value.code, failure.value.fc_hz) == (end, cutoff(end))
+    assert failure.value.measured == {0: cutoff(0), 31: cutoff(31)}
+
 
 @pytest.mark.parametrize("offset", [step / 100 for step in range(-20, 8)])
 def test_compressed_steps_return_known_code(offset):

@@ -1,0 +1,176 @@
+#!/usr/bin/env python3
+"""Bias block netlist generator"""
+
+import argparse
+import pathlib
+
+NFET = "sky130_fd_pr__nfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8_lvt"
+
+# Diffusion length of a single-finger device, um
+DIFFUSION = 0.29
+
+# PMOS composites on vbp: strings of 2.5/20 bottoms under a 3/1 top
+UNIT_W, UNIT_L = 2, 20
+TOP_W, TOP_L = 3, 1
+TAIL_STACK = 4
+MASTER_STACKS = (12, 13, 13)
+EEG_STACKS = (11, 12, 12)
+
+
+def mosfet(name, drain, gate, source, body, model, width, length):
+    area = round(width * DIFFUSION, 4)
+    perimeter = round(2 * (width + DIFFUSION), 4)
+    return (f"{name} {drain} {gate} {source} {body} {model} w={width:g} l={length:g} "
+            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
+
+
+def composite(name, comment, stacks):
+    """A PMOS self-cascode: strings of the given stacks of bottoms, joined at the inner node x, under one top."""
+    lines = [*comment, f".subckt {name} d g s vdd", ""]
+    for string, stack in enumerate(stacks):
+        letter = "abc"[string]
+        nodes = ["s"] + [f"{letter}{k}" for k in range(1, stack)] + ["x"]
+        lines.append(f"* string {letter}")
+        for k in range(stack):
+            lines.append(mosfet(f"XB{letter}{k + 1}", nodes[k + 1], "g", nodes[k], "vdd", PFET, UNIT_W, UNIT_L))
+    lines += ["", "* top device", mosfet("XT", "d", "g", "x", "vdd", PFET, TOP_W, TOP_L), "", f".ends {name}"]
+    return lines
+
+
+def nmos_composite(prefix, drain, gate):
+    """The OTA's NMOS unit: 2 x (1/20) under a 2.5/1 top."""
+    inner = prefix[1:].lower()
+    return [
+        mosfet(f"{prefix}B1", f"{inner}1", gate, "vss", "vss", NFET, 1, 20),
+        mosfet(f"{prefix}B2", f"{inner}2", gate, f"{inner}1", "vss", NFET, 1, 20),
+        mosfet(f"{prefix}C", drain, gate, f"{inner}2", "vss", NFET, 2.5, 1),
+    ]
+
+
+def bias():
+    lines = [
+        "* Bias master and shared shunt bias",
+        "* iin sinks I(code) from the master. vbp drives the 12 tail composites of the four OTAs and",
+        "* the 3 of the shunt source, each of the master composite's W/L. In ECG (eeg = 0) the master",
+        "* is MA alone, so It = 3 I(code); in EEG MB and MC join it and the cutoff falls by 3. The shunt",
+        "* source feeds four NMOS diodes, whose line vbn drives M5 and M6 of every OTA: one diode",
+        "* against each M5 sets m = 0.5 by count.",
+        ".subckt ibf_bias iin pd eeg vbp vbn vdd vss",
+        "",
+        "* pd and eeg inverters",
+        "* L = 2 keeps their leakage at ff_hot in the pA range",
+        mosfet("XINVP", "pdb", "pd", "vdd", "vdd", PFET, 0.42, 2),
+        mosfet("XINVN", "pdb", "pd", "vss", "vss", NFET, 0.42, 2),
+        mosfet("XINVEP", "eegb", "eeg", "vdd", "vdd", PFET, 0.42, 2),
+        mosfet("XINVEN", "eegb", "eeg", "vss", "vss", NFET, 0.42, 2),
+        "",
+        "* vdd leg switches of the master composites: open in pd, and MB's and MC's open in ECG",
+        "* Every leg has the same three devices, so that the legs match in EEG, where each carries",
+        "* about I(code)/3. On at VSG = vdd they drop < 0.2 mV at 0.9 nA. An open 1/10 leaks tens of pA",
+        "* at ff_hot, which the composite below it passes to its drain pull-down, not to vbp.",
+    ]
+    for leg, gate in (("a", "pd"), ("b", "eegb"), ("c", "eegb")):
+        lines += [
+            mosfet(f"XSW{leg.upper()}1", f"sw{leg}1", "pd", "vdd", "vdd", PFET, 2, 4),
+            mosfet(f"XSW{leg.upper()}2", f"sw{leg}2", "pd", f"sw{leg}1", "vdd", PFET, 2, 4),
+            mosfet(f"XSW{leg.upper()}3", f"ms{leg}", gate, f"sw{leg}2", "vdd", PFET, 1, 10),
+        ]
+    lines += [
+        "",
+        "* master composites: MA always, MB and MC in EEG",
+        "* separate instances, so that each draws its own mismatch",
+        "XMA mad vbp msa vdd ibf_bias_master",
+        "XMB mbd vbp msb vdd ibf_bias_eeg",
+        "XMC mcd vbp msc vdd ibf_bias_eeg",
+        "",
+        "* drain switches into vbp: MA's closed outside pd, MB's and MC's only in EEG",
+        "* PMOS, so that a closed one sits at VSG = vbp and drops < 1 mV even at ss_cold; an NMOS there",
+        "* sat in weak inversion and dropped 0.29 V. In ECG the pull-downs hold MB's and MC's drains",
+        "* low, so the open switch sits at VSG = -(vdd - vbp) and leaks < 1 pA into vbp at ff_hot.",
+        mosfet("XSDA", "mad", "pd", "vbp", "vdd", PFET, 1, 20),
+        mosfet("XSDB", "mbd", "eegb", "vbp", "vdd", PFET, 1, 20),
+        mosfet("XSDC", "mcd", "eegb", "vbp", "vdd", PFET, 1, 20),
+        "",
+        "* drain pull-downs of MB and MC in ECG",
+        "* PMOS: it holds the drain near |VTp|, enough to reverse the open switch, and sits at",
+        "* VSG = -(vdd - vbp) when open in EEG",
+        mosfet("XPDB", "mbd", "eeg", "vss", "vdd", PFET, 0.42, 20),
+        mosfet("XPDC", "mcd", "eeg", "vss", "vdd", PFET, 0.42, 20),
+        "",
+        "* drain switch to the DAC, open in pd",
+        "* it sits outside the diode loop, so its drop moves only the DAC output's headroom",
+        mosfet("XSWD", "iin", "pd", "vbp", "vdd", PFET, 1, 2),
+        "",
+        "* vbp pull-up in pd",
+        "* 4 x (0.42/20) in series: off leakage at ff_hot ~3 pA, 0.4 % of the master current",
+        mosfet("XSWU1", "u1", "pdb", "vdd", "vdd", PFET, 0.42, 20),
+        mosfet("XSWU2", "u2", "pdb", "u1", "vdd", PFET, 0.42, 20),
+        mosfet("XSWU3", "u3", "pdb", "u2", "vdd", PFET, 0.42, 20),
+        mosfet("XSWU4", "vbp", "pdb", "u3", "vdd", PFET, 0.42, 20),
+        "",
+        "* shunt source, open in pd: three tail composites on vbp, It in either range",
+        mosfet("XSWS1", "sws1", "pd", "vdd", "vdd", PFET, 4, 4),
+        mosfet("XSWS2", "mss", "pd", "sws1", "vdd", PFET, 4, 4),
+    ]
+    for unit in "abc":
+        lines.append(f"XMS{unit} vbn vbp mss vdd ibf_bias_tail")
+    lines += ["", "* shunt diodes: four composites equal to M5, each at It/4"]
+    for unit in "abcd":
+        lines += nmos_composite(f"XMN{unit}", "vbn", "vbn")
+    lines += [
+        "",
+        "* vbn pull-down in pd",
+        "* 4 x (0.42/20) in series, as the vbp pull-up",
+        mosfet("XSWN1", "vbn", "pd", "n1", "vss", NFET, 0.42, 20),
+        mosfet("XSWN2", "n1", "pd", "n2", "vss", NFET, 0.42, 20),
+        mosfet("XSWN3", "n2", "pd", "n3", "vss", NFET, 0.42, 20),
+        mosfet("XSWN4", "n3", "pd", "vss", "vss", NFET, 0.42, 20),
+        "",
+        "* estimated wire loads of the vbp and vbn nets across the four OTAs",
+        "Cw_vbp vbp vss 200f",
+        "Cw_vbn vbn vss 200f",
+        "",
+        ".ends ibf_bias",
+    ]
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--output", type=pathlib.Path,
+                        default=pathlib.Path(__file__).with_name("ibf_bias.spice"))
+    arguments = parser.parse_args()
+
+    # Assemble the file
+    lines = [
+        "* Bias block",
+        "* Generated by ip/gen_ibf_bias.py: edit the generator and run it again.",
+        "",
+    ]
+    lines += composite("ibf_bias_tail", [
+        f"* Tail composite: {TAIL_STACK} x ({UNIT_W:g}/{UNIT_L:g}) under a {TOP_W:g}/{TOP_L:g} top, the OTA tail's",
+        "* W/L 1/40 holds every diode on vbp at VSG >= 5 UT at ff_hot in EEG",
+    ], (TAIL_STACK,)) + [""]
+    lines += composite("ibf_bias_master", [
+        "* Master composite: strings of 12, 13 and 13 x (2/20) under one top",
+        "* The tail's W/L at 1520 um2, 4.75 times its area, so that sigma of the EEG ratio stays near",
+        "* 0.55 %. The kit's long stacks carry 5 % over their W/L, and the 13s take that back: the",
+        "* master and a tail composite agree within 2 % at every corner.",
+    ], MASTER_STACKS) + [""]
+    lines += composite("ibf_bias_eeg", [
+        "* EEG composite: strings of 11, 12 and 12 x (2/20), 1.08 times the master's current",
+        "* The input pair's gm/I rises by 7 % from ECG to EEG in the kit's models, so It must fall",
+        "* by 3.2, not 3, for the cutoff to fall by 3.",
+    ], EEG_STACKS) + [""]
+    lines += bias()
+    text = "\n".join(lines) + "\n"
+
+    # Write it
+    arguments.output.write_text(text)
+    devices = sum(1 for line in lines if line.startswith("X") and " sky130_fd_pr__" in line)
+    print(f"wrote {arguments.output} ({len(lines)} lines, {devices} MOSFET lines)")
+
+
+if __name__ == "__main__":
+    main()

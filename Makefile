@@ -4,7 +4,7 @@ CONFIG := signoff/illbeatfilter.toml
 PYTHON := python3
 GENERATED := ip/ibf_bias.spice ip/ibf_caps.spice ip/ibf_trim_dac.spice
 
-.PHONY: all build netlists layout layout-plot model gmid test filter signoff review layout-review crossings records records-trim cpu clean deps
+.PHONY: all build netlists layout layout-plot model gmid test filter signoff review layout-review shunt-spread crossings records records-trim clean deps
 
 all: build test
 
@@ -52,19 +52,23 @@ filter: deps layout model
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 	signoff sim $(CONFIG) function --corner tt --samples 0
 
-signoff:
+signoff: deps layout model
 	signoff run $(CONFIG)
 
 # Runs of the design review table, once, outside CI
-review:
+review: deps layout model
 	$(PYTHON) scripts/review_runs.py
 
 # Wiring and phase of the drawn OTA, DC-gain spread, once, outside CI
-layout-review: layout
+layout-review: deps layout model
 	$(PYTHON) scripts/layout_review.py
 
+# Spread of (1 - m) and the OTA gain over 60 seeds at tt and ff_hot, once, outside CI
+shunt-spread: deps model
+	$(PYTHON) scripts/shunt_spread.py
+
 # Crossings of the corners, once, outside CI
-crossings:
+crossings: deps layout model
 	$(PYTHON) scripts/crossings.py
 
 # Long records on the model, the model checks and the corner responses, once, outside CI
@@ -76,10 +80,6 @@ records: deps layout model
 # 300 trim samples at ss_cold and at ff_hot on transistors and their histogram, once, outside CI
 records-trim: deps layout model
 	$(PYTHON) scripts/records.py --only trim
-
-# CPU time of each bench at typical
-cpu:
-	$(PYTHON) scripts/cpu_table.py --output doc/cpu_time.rst
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 Trim DAC bench
 
 .include ip/ibf_trim_dac.spice
+.include ip/ibf_bias.spice
 .param iref0=0.7n
 
 * feed vdd, reading the DAC's own pin apart
@@ -27,14 +28,10 @@ Rpd pd_src pd 1k
 
 Xdut iref b4 b3 b2 b1 b0 pd iout vdd_dac 0 ibf_trim_dac
 
-* stand in for the ibf_bias master with the same PMOS self-cascode diode
+* load the DAC with the ibf_bias master composite itself
 * Vshift stays at 0 V except in the headroom check, where it moves iout.
 Vread vdd master_src 0
-XMB1 master1 master master_src vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMB2 master2 master master1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMB3 master3 master master2 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMB4 master4 master master3 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMC master master master4 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMA master master master_src vdd ibf_bias_master
 Vshift master iout 0
 
 .control

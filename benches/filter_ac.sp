@@ -1,11 +1,11 @@
-* filter_ac whole filter at code 16
+* filter_ac whole filter at code 16 in both ranges
 .include ip/ibf_ota.spice
 .include ip/ibf_bias.spice
 .include ip/ibf_trim_dac.spice
 .include ip/ibf_caps.spice
 .include ip/ibf_filter.spice
 
-.param vcm=0.45 iref0=0.7n
+.param vcm=0.45 iref0=0.7n eeg=0
 
 * supply, reference and vcm
 Vdd vdd 0 {vdd}
@@ -26,7 +26,7 @@ Rb2 b2s b2 1k
 Rb1 b1s b1 1k
 Rb0 b0s b0 1k
 Rpd pds pd 1k
-Veeg eegs 0 0
+Veeg eegs 0 {vdd*eeg}
 Reeg eegs eeg 1k
 
 XDUT vin vout vcm iref b4 b3 b2 b1 b0 pd eeg vdd 0 ibf_filter
@@ -39,31 +39,51 @@ Vpd pds 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let offset_mv = 1000*(v(vout) - v(vcm))
-print offset_mv
 
-* headroom of the composites in OTA D and the bias, against 5 UT
-let vsg_master_mv = 1000*(v(vdd) - v(xdut.vbp))
-let vsg_fold_mv = 1000*(v(vdd) - v(xdut.xd.fold))
-let vgs_load_mv = 1000*v(xdut.xd.d1)
-let vgs_ref_mv = 1000*v(iref)
-let vsd_tail_mv = 1000*(v(vdd) - v(xdut.xd.tail))
-let vsd_pair_mv = 1000*(v(xdut.xd.tail) - v(xdut.xd.d1))
-let vds_sink_mv = 1000*v(xdut.xd.d1)
-let vds_out_mv = 1000*min(v(vout), v(vdd) - v(vout))
-let headroom = vector(7)
-let headroom[0] = vsg_master_mv
-let headroom[1] = vsg_fold_mv
-let headroom[2] = vgs_load_mv
-let headroom[3] = vgs_ref_mv
-let headroom[4] = vsd_tail_mv
-let headroom[5] = vsd_pair_mv
-let headroom[6] = vds_out_mv
-let headroom_min_mv = vecmin(headroom)
-print vsg_master_mv vsg_fold_mv vgs_load_mv vgs_ref_mv vsd_tail_mv vsd_pair_mv vds_out_mv headroom_min_mv
-ac dec 100 0.5 2k
-let gain = abs(v(vout))
-wrdata filter_ac.txt gain
+* Run ECG, then EEG (eeg = 1); the post reads filter_ac.txt and filter_ac_eeg.txt
+foreach range 0 1
+  if $range = 0
+    set tag = ""
+  else
+    set tag = "_eeg"
+  end
+  alterparam eeg=$range
+  reset
+  op
+  let offset_mv = 1000*(v(vout) - v(vcm))
+  echo "offset{$tag}_mv = $&offset_mv"
+
+  * headroom of the composites in OTA D and the bias, against 5 UT
+  let vsg_master_mv = 1000*(v(vdd) - v(xdut.vbp))
+  let vsg_fold_mv = 1000*(v(vdd) - v(xdut.xd.fold))
+  let vgs_load_mv = 1000*v(xdut.xd.d1)
+  let vgs_shunt_mv = 1000*v(xdut.vbn)
+  let vgs_ref_mv = 1000*v(iref)
+  let vsd_tail_mv = 1000*(v(vdd) - v(xdut.xd.tail))
+  let vsd_pair_mv = 1000*(v(xdut.xd.tail) - v(xdut.xd.d1))
+  let vds_out_mv = 1000*min(v(vout), v(vdd) - v(vout))
+  let headroom = vector(8)
+  let headroom[0] = vsg_master_mv
+  let headroom[1] = vsg_fold_mv
+  let headroom[2] = vgs_load_mv
+  let headroom[3] = vgs_shunt_mv
+  let headroom[4] = vgs_ref_mv
+  let headroom[5] = vsd_tail_mv
+  let headroom[6] = vsd_pair_mv
+  let headroom[7] = vds_out_mv
+  let headroom_min_mv = vecmin(headroom)
+  echo "vsg_master{$tag}_mv = $&vsg_master_mv"
+  echo "vsg_fold{$tag}_mv = $&vsg_fold_mv"
+  echo "vgs_load{$tag}_mv = $&vgs_load_mv"
+  echo "vgs_shunt{$tag}_mv = $&vgs_shunt_mv"
+  echo "vgs_ref{$tag}_mv = $&vgs_ref_mv"
+  echo "vsd_tail{$tag}_mv = $&vsd_tail_mv"
+  echo "vsd_pair{$tag}_mv = $&vsd_pair_mv"
+  echo "vds_out{$tag}_mv = $&vds_out_mv"
+  echo "headroom_min{$tag}_mv = $&headroom_min_mv"
+  ac dec 100 0.5 2k
+  let gain = abs(v(vout))
+  wrdata filter_ac{$tag}.txt gain
+end
 .endc
 .end

@@ -1,11 +1,11 @@
-* noise output noise at code 16
+* noise output noise at code 16 in both ranges
 .include ip/ibf_ota.spice
 .include ip/ibf_bias.spice
 .include ip/ibf_trim_dac.spice
 .include ip/ibf_caps.spice
 .include ip/ibf_filter.spice
 
-.param vcm=0.45 iref0=0.7n
+.param vcm=0.45 iref0=0.7n eeg=0
 
 * supply, reference and vcm
 Vdd vdd 0 {vdd}
@@ -26,7 +26,7 @@ Rb2 b2s b2 1k
 Rb1 b1s b1 1k
 Rb0 b0s b0 1k
 Rpd pds pd 1k
-Veeg eegs 0 0
+Veeg eegs 0 {vdd*eeg}
 Reeg eegs eeg 1k
 
 XDUT vin vout vcm iref b4 b3 b2 b1 b0 pd eeg vdd 0 ibf_filter
@@ -39,12 +39,31 @@ Vpd pds 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-* start at 150 Hz / 10^2.5, so that 150 Hz is a sweep point
-noise v(vout) Vsig dec 50 0.474342 150 1
-setplot noise1
-wrdata noise.txt onoise_spectrum
-setplot noise2
-print all > noise_contributions.txt
-print onoise_total
+
+* Run ECG, then EEG (eeg = 1); the post reads noise.txt and noise_eeg.txt
+* Each sweep starts 2.5 decades below the range's band edge, so that the edge is a sweep point.
+foreach range 0 1
+  if $range = 0
+    set tag = ""
+    set fstart = 0.474342
+    set fstop = 150
+    set spectrum = noise1
+    set total = noise2
+  else
+    set tag = "_eeg"
+    set fstart = 0.158114
+    set fstop = 50
+    set spectrum = noise3
+    set total = noise4
+  end
+  alterparam eeg=$range
+  reset
+  noise v(vout) Vsig dec 50 $fstart $fstop 1
+  setplot $spectrum
+  wrdata noise{$tag}.txt onoise_spectrum
+  setplot $total
+  print all > noise_contributions{$tag}.txt
+  echo "onoise_total{$tag} = $&onoise_total"
+end
 .endc
 .end

@@ -269,3 +269,105 @@ binding row fails at a locked corner by that reading; three budget and crossing 
      - *crossings*: at fs 1.3 V 70 C filter_ac reads the pair at VSD 131 mV with every row met
        (D2). *records*: the thd bench at that crossing reads 0.48 % at 30 mV (0.042 % at 3 mV),
        under the 1 % row but ten times the 0.047 % of the locked corners.
+
+Fourth pass: the work beyond the specification
+----------------------------------------------
+
+One reviewer, given the requirements and the plan for the work beyond the specification (one
+shunt-bias branch for the four OTAs and the EEG range, the start-up trim run by the chip, the rest
+of the core drawn), worked it by hand against the built netlists. B1 came from reading the sign-off
+run of CI, B2 from running the crossings on a clean checkout, and C1 and the revised fix of A3 from a
+behavioural run of the search rules (an ideal oscillator per die, 40 dies, a controller written to
+the plan's rules). A1 to A5 and C1 belong to the start-up trim, which is not built yet: their test
+column names the run that will cover them, and holds no result until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 30 31
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result
+   * - A1
+     - Measuring OTA C alone cannot hold the cutoff to 4 % with one target for every die: the
+       ladder's sensitivities of fc to the four gm are -0.17, +0.33, +0.67 and +0.17, so
+       fc/(gm_C/C2) spreads by 0.53 sigma_g, and with sigma_g near 2.9 % an OTA that is 4.6 % at
+       3 sigma, over the row for about 1.5 % of dies.
+     - high
+     - The production trim stores the die's own target count T at its code; the start-up search
+       holds the die at its production cutoff. The figure with the design's nominal T is
+       reported, not held to 4 %.
+     - Start-up trim, not built yet: the search at each corner's temperature with T stored at
+       27 C (a row), and the nominal-T search over seeds (a record).
+   * - A2
+     - A 32.768 kHz clock that runs all the time breaks the power budget, and the power bench
+       cannot see it: about 0.7 nW a flop at 1.2 V, 41 to 62 nW for 60 to 90 flops, while
+       d_cosim draws no supply current.
+     - high
+     - One clock gate enabled only during a search; the logic's Liberty power at 1.2 V with its
+       real activity is added to the power figure as a stated estimate; budgets of 21 nW in ECG
+       and 9 nW in EEG leave room for it.
+     - *sign-off*: the budgets are project rows (power_ecg_budget, power_eeg) at tt. The logic's
+       estimate comes with the start-up trim, not built yet.
+   * - A3
+     - A search at every pd release breaks the start-up row, and an eeg change during a search
+       mixes counts of two ranges: done comes 0.17 to 0.5 s after the release, past the 50 ms
+       row, and a bisection step can decide on a count taken in ECG and one taken in EEG, 16 LSB
+       off with no fault.
+     - high
+     - A search starts on cal or rst_n, never on pd; the code register keeps its code through
+       pd.
+     - Start-up trim, not built yet: the start-up row with auto = 1 after a completed search,
+       and bench sequences with pd during a search.
+   * - A3, revised fix
+     - As A3: a search that starts in ECG and sees eeg rise counts one half period in each
+       range.
+     - high
+     - The search always measures in ECG (the bias range is eeg and not trim_en), and its code
+       serves both ranges, as the production code does; eeg needs no latch and restarts
+       nothing.
+     - Start-up trim, not built yet: bench sequences with eeg raised and dropped during a
+       search, which must give the code of a search without them.
+   * - A4
+     - A 1023-cycle time-out reports a working comparator as stuck: at ss_cold, code 0, a 1.8
+       sigma offset stretches one half period to 1023 cycles, and unequal levels to about 2,050.
+     - medium
+     - 12-bit counters, a 4095-cycle time-out, and levels of 15 to 20 mV.
+     - Start-up trim, not built yet: the logic bench with the slowest legitimate half period and
+       a stuck comparator.
+   * - A5
+     - The start-up search over seeds cannot fit CI: about 0.2 s of simulated time and 26,000
+       clock breakpoints a search, about 200 core-minutes for 60 seeds.
+     - medium
+     - CI runs the search at the three corners; the seeds, the EEG searches and the nominal-T
+       figure are recorded make targets.
+     - Start-up trim, not built yet: CI wall time on a clean clone, and the recorded search over
+       seeds.
+   * - B1
+     - The planted capacitor slip read as unmeasured, not as failed: c3_on_cap2 moves fc by -17 %,
+       the trim at ss_cold stopped as out of range, and the model bench printed nothing, so
+       signoff could not count the fault as caught.
+     - medium
+     - A die out of range is a measured failure: the trim and model benches print their figures
+       at the end code the search stopped at, with out_of_range = 1 beside them.
+     - RESULT_B1
+   * - B2
+     - The review and crossing runs replayed old results: scripts/review_runs.py read a run's
+       figures back from build/ where a record existed, failed runs included, so ``make
+       crossings`` recorded 30 FAILED on a checkout without a layout and replayed them after
+       ``make layout``; after a netlist change it would have recorded the old design's figures.
+     - medium
+     - Every run simulates, with no read-back and no cache; ``review``, ``crossings``,
+       ``shunt-spread`` and ``signoff`` in the Makefile depend on deps, layout and model.
+     - RESULT_B2
+   * - C1
+     - An integer target T is too coarse for the code step: a b/(a + b) is about 72 cycles at code
+       16, so one count of T is 1.4 % of the cutoff and its floor biases the target 0.7 % fast;
+       over 40 dies the worst code sat 1.19 LSB from the ideal and the worst cutoff 2.24 % off.
+     - medium
+     - T in quarter cycles on t[13:0], D = 4 a b - T (a + b), count[13:0] = 4 a b/(a + b)
+       rounded.
+     - Start-up trim, not built yet: the logic bench over dies with stored T (worst code against
+       the ideal, worst cutoff).

@@ -433,7 +433,169 @@ def bench_startup(corner):
     return figures
 
 
-BENCHES = {"trim": bench_trim, "tempco": bench_tempco, "function": bench_function, "startup": bench_startup}
+# EEG range at the ECG trim code: a 20 Hz, 30 mV tone at the input, eeg raised at 50 ms and dropped
+# at 250 ms, each level held 200 ms: the 100 ms settling budget and two tone periods
+EEG_TONE_HZ = 20.0
+EEG_TONE_MV = 30.0
+EEG_RAISE_S = 50e-3
+EEG_DROP_S = 250e-3
+EEG_STOP_S = 450e-3
+EEG_EDGE_S = 1e-6
+EEG_BAND_V = 1e-3
+# Fixed tmax of the toggle record: 500 points a tone period
+EEG_TMAX_S = 100e-6
+# Least ratio of the supply current in ECG to that in EEG for a toggle that took (about 3 by design)
+EEG_CURRENT_RATIO_MIN = 2.0
+
+
+def eeg_toggle(corner):
+    """eeg low, raised at EEG_RAISE_S and dropped at EEG_DROP_S, with 1 us edges."""
+    high = f"{corner.vdd:g}"
+    return (f"pwl(0 0 {EEG_RAISE_S:g} 0 {EEG_RAISE_S + EEG_EDGE_S:g} {high} {EEG_DROP_S:g} {high} "
+            f"{EEG_DROP_S + EEG_EDGE_S:g} 0)")
+
+
+def periodic_settling(time, value, edge, stop, period, band):
+    """Time from edge until value stays within band of its own last period, and the largest departure.
+
+    The last period before stop stands for the settled response; the one before it must agree with
+    it within band/2, or the record is still moving and the settling time would mean nothing.
+    """
+    last = stop - period
+    if last - period < edge:
+        raise BenchError(f"{(stop - edge) * 1e3:g} ms after the edge hold fewer than two periods of "
+                         f"{period * 1e3:g} ms")
+    grid = np.arange(edge, stop, period / 500)
+    wave = np.interp(grid, time, value)
+    reference = np.interp(last + np.mod(grid - last, period), time, value)
+    departure = np.abs(wave - reference)
+
+    # Refuse a record whose last two periods differ
+    previous = (grid >= last - period) & (grid < last)
+    if np.max(departure[previous]) > band / 2:
+        raise BenchError(f"still moving at the end: its last two periods differ by "
+                         f"{np.max(departure[previous]) * 1e3:.3g} mV")
+
+    # Time the last departure beyond the band
+    outside = np.nonzero(departure > band)[0]
+    settle = grid[outside[-1]] - edge if outside.size else 0.0
+    return settle, float(np.max(departure))
+
+
+def toggle_settling(time, vout, raise_s=EEG_RAISE_S, drop_s=EEG_DROP_S, stop_s=EEG_STOP_S,
+                    period=1 / EEG_TONE_HZ, band=EEG_BAND_V):
+    """Settling of vout after each edge of eeg, in s, and its largest departure, in V.
+
+    vout carries a tone of the given period. Each direction is timed from its edge until vout stays
+    within band of its settled response in the new range, which is the last tone period before the
+    next edge (or the end of the record).
+    """
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+
+    # Refuse a garbled or cut record
+    if not 0 < raise_s < drop_s < stop_s:
+        raise BenchError(f"edges at {raise_s:g} and {drop_s:g} s do not fall in order before {stop_s:g} s")
+    if time.ndim != 1 or time.shape != vout.shape or time.size < 3:
+        raise BenchError(f"toggle record of {vout.size} values against {time.size} times")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vout))):
+        raise BenchError("toggle record holds values that are not numbers")
+    if np.any(np.diff(time) <= 0):
+        raise BenchError("toggle record: time does not increase")
+    if time[0] > 0 or time[-1] < stop_s * (1 - 1e-6):
+        raise BenchError(f"toggle record runs from {time[0] * 1e3:g} to {time[-1] * 1e3:g} ms, "
+                         f"not from 0 to {stop_s * 1e3:g} ms")
+
+    # Time each direction against its own settled response
+    into, into_departure = periodic_settling(time, vout, raise_s, drop_s, period, band)
+    back, back_departure = periodic_settling(time, vout, drop_s, stop_s, period, band)
+    return {"settle_to_eeg_s": into, "settle_to_ecg_s": back, "excursion_v": max(into_departure, back_departure)}
+
+
+def range_current_ratio(time, idd, drop_s=EEG_DROP_S, stop_s=EEG_STOP_S, least=EEG_CURRENT_RATIO_MIN):
+    """Supply current held in ECG over that held in EEG, each over the last 20 % of its level.
+
+    A toggle that did not take (eeg unconnected, or the ranges swapped) reads about 1, or below
+    1, and fails: its settling time of 0 would mean nothing.
+    """
+    time = np.asarray(time, dtype=float)
+    idd = np.abs(np.asarray(idd, dtype=float))
+    if time.shape != idd.shape or time.size < 3 or not np.all(np.isfinite(idd)):
+        raise BenchError("supply current record is garbled")
+    if time[-1] < stop_s * (1 - 1e-6):
+        raise BenchError(f"supply current record ends at {time[-1] * 1e3:g} ms, before {stop_s * 1e3:g} ms")
+
+    # Average each held level
+    hold = stop_s - drop_s
+    in_eeg = (time >= drop_s - 0.2 * hold) & (time < drop_s)
+    in_ecg = time >= stop_s - 0.2 * hold
+    if np.count_nonzero(in_eeg) < 2 or np.count_nonzero(in_ecg) < 2:
+        raise BenchError("supply current record holds too few points in a range")
+    ratio = float(np.mean(idd[in_ecg]) / np.mean(idd[in_eeg]))
+    if not ratio >= least:
+        raise BenchError(f"eeg did not take: the supply current in ECG is {ratio:.3g} times that in EEG, "
+                         f"not at least {least:g}")
+    return ratio
+
+
+def eeg_sweep(corner, code, temp, name):
+    """Sweep the filter at code in EEG: cutoff, peaking and DC gain."""
+    control = ["set wr_singlescale", "set wr_vecnames", *sweep_commands(name)]
+    run_deck(corner, name, stimulus(corner, code, f"Vsig sig 0 {VCM} ac 1", eeg=f"{corner.vdd:g}"), control,
+             temp=temp)
+    table = read_table(corner.folder / f"{name}.txt", ["gain"])
+    frequency, gain = next(iter(table.values())).real, np.abs(table["gain"])
+    return {"fc_hz": measure.cutoff_hz(frequency, gain, span=SWEEP_SPAN),
+            "peaking_db": measure.peaking_db(frequency, gain, span=SWEEP_SPAN),
+            "dc_gain_db": measure.dc_gain_db(frequency, gain, span=SWEEP_SPAN)}
+
+
+def eeg_toggle_record(corner, code):
+    """Record vout at code, with the tone at the input, while eeg rises and falls; time its settling.
+
+    The operating point is ECG's (eeg's pwl starts low). tmax is fixed; reltol stays the
+    configuration's 1e-4. The supply current proves that the range changed.
+    """
+    name = "eeg_toggle"
+    control = ["set wr_singlescale", "set wr_vecnames", f"tran {EEG_TMAX_S:g} {EEG_STOP_S:g} 0 {EEG_TMAX_S:g}",
+               f"wrdata {name}.txt v(vout) i(vdd)"]
+    source = f"Vsig sig 0 sin({VCM} {EEG_TONE_MV * 1e-3:g} {EEG_TONE_HZ:g})"
+    run_deck(corner, name, stimulus(corner, code, source, eeg=eeg_toggle(corner)), control)
+    table = read_table(corner.folder / f"{name}.txt", ["v(vout)", "i(vdd)"])
+    time = table["time"].real
+    figures = toggle_settling(time, table["v(vout)"].real)
+    figures["current_ratio"] = range_current_ratio(time, table["i(vdd)"].real)
+    return figures
+
+
+def bench_eeg(corner):
+    """The EEG range at the ECG production-trim code.
+
+    The cutoff at 27 C; peaking, DC gain and cutoff at the corner's temperature (at tt one sweep
+    serves both); settling after eeg rises and falls, at the corner's temperature. It costs one
+    trim session, one or two sweeps and one transient of 305 ms: 3.1 to 3.7 CPU-minutes at tt
+    (signoff sim, schematic), of which the trim takes about 2.5 and the transient under 1.
+    """
+    result = production_trim(corner)
+
+    # Sweep at the corner's temperature, and at 27 C where that is another
+    here = eeg_sweep(corner, result.code, None, "eeg_sweep")
+    fc27 = here["fc_hz"] if corner.temp == TRIM_TEMP else eeg_sweep(corner, result.code, TRIM_TEMP,
+                                                                    "eeg_sweep_27")["fc_hz"]
+
+    # Toggle eeg
+    toggle = eeg_toggle_record(corner, result.code)
+    settle_eeg_ms = 1e3 * toggle["settle_to_eeg_s"]
+    settle_ecg_ms = 1e3 * toggle["settle_to_ecg_s"]
+    return {"fc_hz": fc27, "peaking_db": here["peaking_db"], "dc_gain_db": here["dc_gain_db"],
+            "fc_corner_hz": here["fc_hz"], "settle_ms": max(settle_eeg_ms, settle_ecg_ms),
+            "settle_to_eeg_ms": settle_eeg_ms, "settle_to_ecg_ms": settle_ecg_ms,
+            "excursion_mv": 1e3 * toggle["excursion_v"], "current_ratio": toggle["current_ratio"],
+            "code": result.code, "out_of_range": int(result.out_of_range), "fc_ecg_hz": result.fc_hz}
+
+
+BENCHES = {"trim": bench_trim, "tempco": bench_tempco, "function": bench_function, "startup": bench_startup,
+           "eeg": bench_eeg}
 
 
 def main(argv=None):

@@ -14,6 +14,7 @@ from ibf.waveform import WaveformError, read_table
 
 AC_SPAN = (0.5, 2000.0)
 NOISE_BAND = (0.5, 150.0)
+NOISE_BAND_EEG = (0.5, 50.0)
 THD_F0 = 10.0
 THD_WINDOW = (0.05, 0.25)
 KINK_SHARE = 0.5
@@ -31,11 +32,15 @@ def scale(table):
 
 
 def filter_ac(run):
-    table = read_table(run / "filter_ac.txt", ["gain"])
-    frequency, gain = scale(table), np.abs(table["gain"])
-    return {"dc_gain_db": measure.dc_gain_db(frequency, gain, span=AC_SPAN),
-            "peaking_db": measure.peaking_db(frequency, gain, span=AC_SPAN),
-            "fc_hz": measure.cutoff_hz(frequency, gain, span=AC_SPAN)}
+    """DC gain, peaking and cutoff in ECG (filter_ac.txt) and in EEG (filter_ac_eeg.txt)."""
+    figures = {}
+    for tag in ("", "_eeg"):
+        table = read_table(run / f"filter_ac{tag}.txt", ["gain"])
+        frequency, gain = scale(table), np.abs(table["gain"])
+        figures.update({f"dc_gain{tag}_db": measure.dc_gain_db(frequency, gain, span=AC_SPAN),
+                        f"peaking{tag}_db": measure.peaking_db(frequency, gain, span=AC_SPAN),
+                        f"fc{tag}_hz": measure.cutoff_hz(frequency, gain, span=AC_SPAN)})
+    return figures
 
 
 def thd(run):
@@ -48,17 +53,27 @@ def thd(run):
     return figures
 
 
+def noise_spectrum(path):
+    """Frequency and output noise density, in V/sqrt(Hz), from a wrdata table of onoise_spectrum."""
+    table = read_table(path, ["onoise_spectrum"])
+    return scale(table), np.abs(table["onoise_spectrum"])
+
+
 def noise(run):
-    table = read_table(run / "noise.txt", ["onoise_spectrum"])
-    frequency, density = scale(table), np.abs(table["onoise_spectrum"])
+    frequency, density = noise_spectrum(run / "noise.txt")
     rms = measure.rms_noise(frequency, density, *NOISE_BAND)
-    return {"vn_uvrms": rms * 1e6, "vn_1hz_nv": float(np.interp(1.0, frequency, density)) * 1e9,
-            "vn_100hz_nv": float(np.interp(100.0, frequency, density)) * 1e9}
+    figures = {"vn_uvrms": rms * 1e6, "vn_1hz_nv": float(np.interp(1.0, frequency, density)) * 1e9,
+               "vn_100hz_nv": float(np.interp(100.0, frequency, density)) * 1e9}
+
+    # Integrate the EEG range over its own band
+    frequency, density = noise_spectrum(run / "noise_eeg.txt")
+    figures["vn_eeg_uvrms"] = measure.rms_noise(frequency, density, *NOISE_BAND_EEG) * 1e6
+    return figures
 
 
-def noise_contributions(run, count=6):
-    """The largest integrated contributions that the deck printed from the noise2 plot."""
-    path = run / "noise_contributions.txt"
+def noise_contributions(run, count=6, tag=""):
+    """The largest integrated contributions that the deck printed from a range's total plot."""
+    path = run / f"noise_contributions{tag}.txt"
     rows = []
     for line in path.read_text().splitlines():
         name, equals, number = line.partition("=")
@@ -99,8 +114,9 @@ def main(argv=None):
         run = folder()
         figures = POSTS[args.bench](run)
         if args.bench == "noise":
-            for value, name in noise_contributions(run):
-                print(f"noise contribution: {name} {value * 1e6:.2f} uVrms")
+            for tag, label in (("", "ECG"), ("_eeg", "EEG")):
+                for value, name in noise_contributions(run, tag=tag):
+                    print(f"noise contribution, {label}: {name} {value * 1e6:.2f} uVrms")
         return figures
 
     return report(f"post: {args.bench}", action, (WaveformError, ValueError, OSError))

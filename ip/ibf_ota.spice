@@ -45,7 +45,7 @@ XM6C d2 vbn n62 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5
 
 * M7, M8 load diodes at (1 - m) It/2
 * 40 um2 holds the mirror error near 3.5 %; with M9 and the drawn wiring the transconductance
-* lags 45 deg at 3.6 to 3.8 kHz (ota_ac gm_pole_hz, extracted OTA, ss_cold to ff_hot)
+* lags 45 deg near 3.5 kHz (ota_ac gm_pole_hz, extracted OTA)
 XM7B1 n71 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM7B2 n72 d1 n71 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM7C d1 d1 n72 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -62,15 +62,15 @@ XM10B2 n102 d2 n101 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=
 XM10C out d2 n102 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * M11, M12 PMOS output mirror at (1 - m) It/2
-* bottom 3 x (0.75/20): W/L 1/80 keeps VSG >= 5 UT at ff_hot in EEG; 45 um2 (6 % error) is
-* what the fold pole allows
-XM11B1 p111 fold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XM11B2 p112 fold p111 vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XM11B3 p113 fold p112 vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* bottom 3 x (0.65/20): W/L 1/92 keeps VSG >= 5 UT at ff_hot in EEG; 39 um2 (6.5 % error) is
+* what the fold pole allows: at 45 um2 the extracted phase error at fc passed 2.2 deg at ss_cold
+XM11B1 p111 fold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.65 l=20 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XM11B2 p112 fold p111 vdd sky130_fd_pr__pfet_01v8_lvt w=0.65 l=20 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XM11B3 p113 fold p112 vdd sky130_fd_pr__pfet_01v8_lvt w=0.65 l=20 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XM11C fold fold p113 vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XM12B1 p121 fold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XM12B2 p122 fold p121 vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XM12B3 p123 fold p122 vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XM12B1 p121 fold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.65 l=20 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XM12B2 p122 fold p121 vdd sky130_fd_pr__pfet_01v8_lvt w=0.65 l=20 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XM12B3 p123 fold p122 vdd sky130_fd_pr__pfet_01v8_lvt w=0.65 l=20 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XM12C out fold p123 vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 .ends ibf_ota

@@ -21,8 +21,10 @@ TAPW = 0.41         # tap ring and tap row width
 GAP = 0.60          # diffusion between a dummy and its neighbour (their gates apart)
 WIRE = 0.30         # met1 and met2 wires that carry a via
 TRACK = 0.45        # pitch of the jumper tracks
-SLAB_GAP = 0.30     # diffusion between islands under one gate slab
+SLAB_GAP = 0.27     # diffusion between islands under one gate slab
 PITCH = 1.0         # pitch of the channel lines
+X_ROW_C = 2.5       # left end of the mirror rows: M5's drain under the pair's left d1
+X_PAIR = 1.0        # left end of the input pair
 
 
 def snap(v):
@@ -185,34 +187,28 @@ def composite_items(wb, lb, nb, wc, lc):
     return items
 
 
-def pmos_sources(cell, x0, y0):
-    """M13a-c (tail) and M14a-c (shunt): six strips in a vdd n-well, taps around and between."""
-    # Place strips bottom up: M13a-c, a tap row, M14a-c
-    pitch, tap_pitch = 7.4, 8.6
-    xl = TAPW + 1.45
-    ys, y = [], TAPW + 0.5 + 3.13
-    for k in range(6):
-        ys.append(y)
-        y += tap_pitch if k == 2 else pitch
-    items = composite_items(5, 20, 4, 6, 1)
+def tail_sources(cell, x0, y0):
+    """M13a-c (tail): three strips in a vdd n-well, a tap ring around them, gates on a poly spine."""
+    items = composite_items(2, 20, 4, 3, 1)
     length = sum({"c": SD, "s": SHARED, "step": STEP}.get(it[0], it[-1]) for it in items)
+    pitch, half = 4.6, 1.5
+    xl = TAPW + 1.45
+    y_via = TAPW + 0.5
+    ys = [TAPW + 0.5 + half + 0.3 + k * pitch for k in range(3)]
     width = xl + length + 1.0 + TAPW
-    height = ys[-1] + 3.9 + 0.5 + TAPW
+    height = ys[-1] + half + 0.9 + 0.5 + TAPW
     f = Frame(cell, x0, y0)
     tap_ring(f, 0, 0, width, height, "n", ("bottom", "top", "left", "right"))
     f.rect("nwell", -0.3, -0.3, width + 0.3, height + 0.3)
-    # Tap the middle; join every gate bus by a poly spine on the left, contacted beside the tap row
-    ytap = (ys[2] + ys[3]) / 2
+    # Join the gate buses by a poly spine on the left, contacted on the lowest bus
     spine = (TAPW + 0.45, TAPW + 0.85)
-    tap_bar(f, spine[1] + 0.3, ytap - TAPW / 2, width - TAPW, ytap + TAPW / 2, "n", False)
-    f.rect("poly", spine[0], ys[0] - 3.13, spine[1], ys[-1] + 3.9)
     xs = (spine[0] + spine[1]) / 2
-    poly_contact(f, xs, ytap)
-    f.label("met1", "vbp", xs, ytap)
+    f.rect("poly", spine[0], ys[0] + half + 0.4, spine[1], ys[-1] + half + 0.9)
+    poly_contact(f, xs, ys[0] + half + 0.65)
+    f.label("met1", "vbp", xs, ys[0] + half + 0.65)
     # Draw each strip with its gate bus, implant and LVTN
-    drains = []
-    for k, yc in enumerate(ys):
-        contacts, gates, half = strip(f, xl, yc, items)
+    for yc in ys:
+        contacts, gates, _ = strip(f, xl, yc, items)
         f.rect("poly", spine[0], yc + half + 0.4, gates[-1][1], yc + half + 0.9)
         f.rect("psdm", xl - 0.2, yc - half - 0.2, xl + length + 0.2, yc + half + 0.2)
         f.rect("lvtn", xl - 0.3, yc - half - 0.3, xl + length + 0.3, yc + half + 0.3)
@@ -221,20 +217,20 @@ def pmos_sources(cell, x0, y0):
         # Tie the source to the ring's li
         f.rect("li", TAPW - 0.04, yc - 0.6, (s0 + s1) / 2 + 0.085, yc + 0.6)
         contact(f, (d0 + d1) / 2, yc, wd, False)
-        drains.append(((d0 + d1) / 2, yc, wd))
-    xd = drains[0][0]
-    # Join the drains: M13 into tail (met1, then met2 down), M14 into shunt (met2 along the right)
-    f.rect("met1", xd - WIRE / 2, ys[0] - 3, xd + WIRE / 2, ys[2] + 3)
-    f.rect("met1", xd - WIRE / 2, ys[3] - 3, xd + WIRE / 2, ys[5] + 3)
-    via(f, xd, ys[0] - 2.8)
-    f.rect("met2", xd - WIRE / 2, -1.0, xd + WIRE / 2, ys[0] - 2.6)
-    xs2 = xd + 0.65
-    via(f, xd, ys[3] - 2.8)
-    f.rect("met2", xd - 0.2, ys[3] - 2.98, xs2 + WIRE / 2, ys[3] - 2.62)
-    f.rect("met2", xs2 - WIRE / 2, -1.0, xs2 + WIRE / 2, ys[3] - 2.62)
+        xd = (d0 + d1) / 2
+    # Join the drains into tail in met1, down to a via below the lowest strip
+    f.rect("met1", xd - WIRE / 2, y_via - 0.2, xd + WIRE / 2, ys[-1])
+    via(f, xd, y_via)
     f.label("met1", "vdd", width / 2, height - TAPW / 2)
-    print(f"pmos sources: M13a-c, M14a-c as six strips of 4 x (5/20) + 6/1, {width:.2f} x {height:.2f} um")
-    return {"w": width, "h": height, "tail_x": x0 + xd, "shunt_x": x0 + xs2}
+    print(f"tail sources: M13a-c as three strips of 4 x (2/20) + 3/1, {width:.2f} x {height:.2f} um")
+    return {"w": width, "h": height, "tail": f.pt(xd, y_via)}
+
+
+# Bottoms of a mirror row along x as (unit, segment), unit A = 0, B = 1: A1 B1 B2 A2, so that a
+# linear gradient cancels. Six equal slots have no common centroid; A1 B1 B2 A2 B3 A3 misses it
+# by a third of a slot.
+BOTTOMS = {2: ((0, 0), (1, 0), (1, 1), (0, 1)),
+           3: ((0, 0), (1, 0), (1, 1), (0, 1), (1, 2), (0, 2))}
 
 
 def group_height(n):
@@ -242,25 +238,25 @@ def group_height(n):
     return y_isl + 2 * SD + 20 + 0.6 + (n - 1) * TRACK + 0.115 + 0.5 + TAPW
 
 
-def mirror_group(cell, x0, y0, units, kind, flip=False):
-    """A mirror row: each series device its own island, segments of the units alternating.
+def mirror_group(cell, x0, y0, units, kind, wb, nb, flip=False, metal_sides=("top",)):
+    """A two-unit mirror row: each series device its own island, the bottoms in the order of BOTTOMS.
 
-    Two continuous strips cannot alternate along one row, so the bottoms B1, B2 and the top C of
-    every unit are separate islands (B1 of each unit, then B2 of each, then C of each), and each
-    self-cascode inner node is jumpered in met1: B1 to B2 on a track beyond the far end of the row,
-    B2 to C on a track over the B2 gates, above the short C islands. Every device of the row points
-    the same way; dummies sit at both ends. The C drains leave through the near side of the ring,
-    whose met1 rail is on the far side."""
+    Two continuous strips cannot alternate along one row, so every bottom (wb/20) and every top C
+    (2.5/1) is its own island: dummy, the bottoms, C of A, C of B, dummy. Each unit's chain turns
+    at every island, so the last bottom's drain is on the near side. Inner nodes are jumpered in li
+    on the near side, and in met1 on li stubs on a track beyond the far end or, to the tops, over
+    the bottoms' gate slab. Every device lies the same way, and each segment of A conducts the same
+    way as that of B. The C drains leave through the near side of the ring, whose met1 rail is on
+    the far side."""
     n = len(units)
     f = Frame(cell, x0, y0, flip)
-    # Place islands along x: dummy, B1 of each, B2 of each, C of each, dummy
+    # Place islands along x: dummy, the bottoms, C of each unit, dummy
     x = TAPW + 0.9
-    dum_l = (x, x + 1.0)
-    x += 1.0 + GAP
-    b1 = [(x + i * (1.0 + SLAB_GAP), x + i * (1.0 + SLAB_GAP) + 1.0) for i in range(n)]
-    x += n * (1.0 + SLAB_GAP)
-    b2 = [(x + i * (1.0 + SLAB_GAP), x + i * (1.0 + SLAB_GAP) + 1.0) for i in range(n)]
-    x = b2[-1][1] + 0.9
+    dum_l = (x, x + wb)
+    x += wb + GAP
+    slots = [(x + i * (wb + SLAB_GAP), x + i * (wb + SLAB_GAP) + wb) for i in range(len(BOTTOMS[nb]))]
+    bot = dict(zip(BOTTOMS[nb], slots))
+    x = slots[-1][1] + 0.9
     cc = [(x + i * (2.5 + SLAB_GAP), x + i * (2.5 + SLAB_GAP) + 2.5) for i in range(n)]
     x = cc[-1][1] + GAP
     dum_r = (x, x + 2.5)
@@ -268,10 +264,8 @@ def mirror_group(cell, x0, y0, units, kind, flip=False):
     y_tie = TAPW + 0.5 + 0.165
     y_isl = TAPW + 0.5 + 0.33 + 0.5
     hb, hc = 2 * SD + 20, 2 * SD + 1
-    tracks_far = [y_isl + hb + 0.6 + k * TRACK for k in range(n)]
-    tracks_mid = [y_isl + hc + 0.6 + k * TRACK for k in range(n)]
     height = group_height(n)
-    tap_ring(f, 0, 0, width, height, "p" if kind == "n" else "n", ("top",))
+    tap_ring(f, 0, 0, width, height, "p" if kind == "n" else "n", metal_sides)
     inner = (TAPW + 0.3, TAPW + 0.3, width - TAPW - 0.3, height - TAPW - 0.3)
     f.rect("nsdm" if kind == "n" else "psdm", *inner)
     f.rect("lvtn", dum_l[0] - 0.7, y_isl - 0.3, dum_r[1] + 0.7, y_isl + hb + 0.3)
@@ -279,24 +273,25 @@ def mirror_group(cell, x0, y0, units, kind, flip=False):
         f.rect("nwell", -0.3, -0.3, width + 0.3, height + 0.3)
     mid = lambda r: (r[0] + r[1]) / 2
     # Draw the islands, each with a contact at either end
-    for r in [dum_l] + b1 + b2:
+    for r in [dum_l] + slots:
         f.rect("diff", r[0], y_isl, r[1], y_isl + hb)
     for r in cc + [dum_r]:
         f.rect("diff", r[0], y_isl, r[1], y_isl + hc)
     y_near, y_far_b, y_far_c = y_isl + SD / 2, y_isl + hb - SD / 2, y_isl + hc - SD / 2
-    for r in [dum_l] + b1 + b2:
-        contact(f, mid(r), y_near, 1.0, True, met1=False)
-        contact(f, mid(r), y_far_b, 1.0, True, met1=False)
+    for r in [dum_l] + slots:
+        contact(f, mid(r), y_near, wb, True, met1=False)
+        contact(f, mid(r), y_far_b, wb, True, met1=False)
     for r in cc:
         contact(f, mid(r), y_near, 2.5, True, met1=True)
         contact(f, mid(r), y_far_c, 2.5, True, met1=False)
     contact(f, mid(dum_r), y_near, 2.5, True, met1=False)
     contact(f, mid(dum_r), y_far_c, 2.5, True, met1=False)
-    # Gate the bottoms with one poly slab, the tops with a strip off its side; contact it at the side
-    f.rect("poly", b1[0][0] - ENDCAP, y_isl + SD, b2[-1][1] + ENDCAP, y_isl + SD + 20)
-    f.rect("poly", b2[-1][1], y_isl + SD, cc[-1][1] + ENDCAP, y_isl + SD + 1)
-    xg, yg = b2[-1][1] + 0.335, y_isl + SD + 0.3
-    poly_contact(f, xg, yg, met1=False)
+    # Gate the bottoms with one poly slab, the tops with a strip off its side; contact it at the side,
+    # up to met1 where no diode drives it
+    f.rect("poly", slots[0][0] - ENDCAP, y_isl + SD, slots[-1][1] + ENDCAP, y_isl + SD + 20)
+    f.rect("poly", slots[-1][1], y_isl + SD, cc[-1][1] + ENDCAP, y_isl + SD + 1)
+    xg, yg = slots[-1][1] + 0.335, y_isl + SD + 0.3
+    poly_contact(f, xg, yg, met1=not any(u[2] for u in units))
     # Gate the dummies on the ring net
     ydg = y_isl + SD + 10
     f.rect("poly", dum_l[0] - 0.5, y_isl + SD, dum_l[1] + ENDCAP, y_isl + SD + 20)
@@ -307,21 +302,48 @@ def mirror_group(cell, x0, y0, units, kind, flip=False):
     poly_contact(f, dum_r[1] + 0.335, y_isl + SD + 0.5, met1=False)
     f.rect("li", dum_r[1] + 0.335, y_isl + SD + 0.335, width - TAPW + 0.04, y_isl + SD + 0.665)
     f.rect("li", mid(dum_r), y_far_c - 0.085, width - TAPW + 0.04, y_far_c + 0.085)
-    # Tie the B1 sources and the dummies' near ends to the ring
-    for r in [dum_l] + b1 + [dum_r]:
+    # Tie the dummies' near ends to the ring, and the first bottoms' sources on their own side
+    near_source = lambda j: (j + nb) % 2 == 0
+    for r in (dum_l, dum_r):
         f.rect("li", mid(r) - 0.085, TAPW - 0.04, mid(r) + 0.085, y_near)
-    # Jumper B1 to B2 beyond the row and B2 to C over the B2 gates, one met1 track a unit
     for k in range(n):
-        for (xa, ya), (xb, yb), yt in (((mid(b1[k]), y_far_b), (mid(b2[k]), y_far_b), tracks_far[k]),
-                                       ((mid(b2[k]), y_near), (mid(cc[k]), y_far_c), tracks_mid[k])):
-            f.rect("met1", xa - 0.15, yt - 0.115, xb + 0.15, yt + 0.115)
-            for xm, ys in ((xa, ya), (xb, yb)):
-                f.rect("li", xm - 0.085, min(yt, ys) - 0.085, xm + 0.085, max(yt, ys) + 0.085)
-                mcon(f, xm, yt)
-    # Tie the diodes' drains to the gate in li between the row and the ring
+        xm = mid(bot[(k, 0)])
+        if near_source(0):
+            f.rect("li", xm - 0.085, TAPW - 0.04, xm + 0.085, y_near)
+        else:
+            f.rect("li", xm - 0.085, y_far_b, xm + 0.085, height - TAPW + 0.04)
+    # List the jumpers: bottom to bottom at the turn, the last bottom to the top C's far end
+    far, near, over = [], [], []
+    for k in range(n):
+        for j in range(nb - 1):
+            a, b = mid(bot[(k, j)]), mid(bot[(k, j + 1)])
+            if near_source(j):
+                far.append(((a, y_far_b), (b, y_far_b)))
+            else:
+                near.append(tuple(sorted((a, b))))
+        over.append(((mid(bot[(k, nb - 1)]), y_near), (mid(cc[k]), y_far_c)))
+    # Join the turns on the near side in li off the gate slab: neighbours straight across, the pair
+    # around them between the row and the ring (the order A B B A nests them)
+    for xa, xb in near:
+        if xb - xa < wb + SLAB_GAP + 0.01:
+            f.rect("li", xa, y_near - 0.085, xb, y_near + 0.085)
+        else:
+            f.rect("li", xa - 0.085, y_tie - 0.085, xb + 0.085, y_tie + 0.085)
+            for xm in (xa, xb):
+                f.rect("li", xm - 0.085, y_tie - 0.085, xm + 0.085, y_near)
+    tracks = [(jumper, y_isl + hb + 0.6 + i * TRACK) for i, jumper in enumerate(far)]
+    tracks += [(jumper, y_isl + hc + 0.6 + i * TRACK) for i, jumper in enumerate(over)]
+    # Draw each on its own met1 track, with li stubs from the contacts
+    for ((xa, ya), (xb, yb)), yt in tracks:
+        f.rect("met1", min(xa, xb) - 0.15, yt - 0.115, max(xa, xb) + 0.15, yt + 0.115)
+        for xm, ye in ((xa, ya), (xb, yb)):
+            f.rect("li", xm - 0.085, min(yt, ye) - 0.085, xm + 0.085, max(yt, ye) + 0.085)
+            mcon(f, xm, yt)
+    # Tie the diode's drain to the gate in li between the row and the ring
     diodes = [k for k, u in enumerate(units) if u[2]]
-    f.rect("li", xg - 0.085, y_tie - 0.165, xg + 0.085, yg)
-    f.rect("li", xg - 0.085, y_tie - 0.165, mid(cc[diodes[-1]]) + 0.15, y_tie + 0.165)
+    if diodes:
+        f.rect("li", xg - 0.085, y_tie - 0.165, xg + 0.085, yg)
+        f.rect("li", xg - 0.085, y_tie - 0.165, mid(cc[diodes[-1]]) + 0.15, y_tie + 0.165)
     # Leave from the tops' drains in met1 through the near side of the ring
     y_exit = -0.6
     exits = {}
@@ -334,9 +356,11 @@ def mirror_group(cell, x0, y0, units, kind, flip=False):
             mcon(f, xm, y_tie)
         if leads:
             exits[drain] = f.pt(xm, y_exit)
-    order = " ".join(u[0] for u in units)
-    print(f"mirror row {order}: {3 * n} islands + 2 dummies, {width:.2f} x {height:.2f} um")
-    return {"w": width, "h": height, "exits": exits}
+    a, b = units[0][0], units[1][0]
+    order = " ".join(f"{(a, b)[k]}/{j + 1}" for k, j in BOTTOMS[nb])
+    print(f"mirror row {a} {b}: bottoms {order}, tops {a} {b}, {len(slots) + n} islands + 2 dummies, "
+          f"{width:.2f} x {height:.2f} um")
+    return {"w": width, "h": height, "exits": exits, "gate": f.pt(xg, yg)}
 
 
 def input_pair(cell, x0, y0):
@@ -407,6 +431,7 @@ def channel(cell, lines, drops):
         xs = [x for n, x, _ in drops if n == net]
         f.rect("met2", min(xs) - 0.25, y - WIRE / 2, max(xs) + 0.25, y + WIRE / 2)
         f.label("met2", net, min(xs), y)
+        print(f"channel: {net} line {max(xs) - min(xs) + 0.5:.1f} um")
     vias = []
     for net, x, y_end in drops:
         y = lines[net]
@@ -435,63 +460,58 @@ def main():
     lib = gdstk.Library("ibf_ota", unit=1e-6, precision=5e-9)
     cell = lib.new_cell("ibf_ota")
 
-    # Row C: the NMOS mirror rows on vss, each in its own p-tap ring
-    g1 = mirror_group(cell, 0.0, group_height(6), [("M3a", "shunt", True), ("M4a", "shunt", True),
-                                       ("M5", "d1", False), ("M6", "d2", False),
-                                       ("M4b", "shunt", True), ("M3b", "shunt", True)], "n", flip=True)
-    g2 = mirror_group(cell, g1["w"], group_height(2), [("M7", "d1", True), ("M9", "fold", False)], "n", flip=True)
-    x3 = g1["w"] + g2["w"]
-    g3 = mirror_group(cell, x3, group_height(2), [("M8", "d2", True), ("M10", "out", False)], "n", flip=True)
-    rail = Frame(cell)
-    rail.rect("met1", 0, 0, x3 + g3["w"], TAPW)
-    rail.label("met1", "vss", 1.0, TAPW / 2)
-    row_c = max(g1["h"], g2["h"], g3["h"])
+    # Row C: the mirror rows, drains up to the channel: NMOS in p-tap rings on the vss rail,
+    # M11/M12 in a vdd n-well at the right end
+    hc = group_height(2)
+    x = X_ROW_C
+    g1 = mirror_group(cell, x, hc, [("M5", "d1", False), ("M6", "d2", False)], "n", 1.0, 2, flip=True)
+    x += g1["w"]
+    g3 = mirror_group(cell, x, hc, [("M8", "d2", True), ("M10", "out", False)], "n", 1.0, 2, flip=True)
+    x += g3["w"]
+    g2 = mirror_group(cell, x, hc, [("M7", "d1", True), ("M9", "fold", False)], "n", 1.0, 2, flip=True)
+    x += g2["w"]
+    f = Frame(cell)
+    f.rect("met1", X_ROW_C, 0, x, TAPW)
+    f.label("met1", "vss", X_ROW_C + 1.0, TAPW / 2)
+    x += 1.0
+    g4 = mirror_group(cell, x, hc, [("M11", "fold", True), ("M12", "out", False)], "p", 0.65, 3, flip=True,
+                      metal_sides=("top", "right"))
+    x_vdd = x + g4["w"] - TAPW / 2
+    # Bring vbn, the M5/M6 gate, to the left edge in met2
+    xg, yg = g1["gate"]
+    via(f, xg, yg)
+    f.rect("met2", 0, yg - WIRE / 2, xg + 0.25, yg + WIRE / 2)
+    f.label("met2", "vbn", 0.3, yg)
 
-    # Row B: the input pair (own n-well) and M11/M12 (vdd n-well), above a routing channel
-    # Order the lines so that d1 and d2 run beside lines they barely overlap
-    names = ("d2", "fold", "d1", "out", "shunt")
-    y_lines = row_c + 1.2
-    lines = {n: y_lines + PITCH * i for i, n in enumerate(names)}
-    y_b = y_lines + PITCH * len(names) + 0.8
-    pair = input_pair(cell, 1.0, y_b + 3.9)
-    x4 = 1.0 + pair["w"] + 1.27 + 0.6
-    g4 = mirror_group(cell, x4, y_b, [("M11", "fold", True), ("M12", "out", False)], "p")
-    row_b_top = max(y_b + g4["h"], y_b + 3.9 + 5.0 / 2 + 1.3 + TAPW + 0.6)
+    # Order the channel lines so that d1, d2 and fold run beside lines they barely overlap
+    y_lines = hc + 1.2
+    lines = {n: y_lines + PITCH * i for i, n in enumerate(("out", "d2", "fold", "d1"))}
 
-    # Row A: the PMOS sources, with the tail line below them
+    # Row B: the input pair in its own n-well, above the channel
+    y_b = y_lines + PITCH * len(lines) + 0.8
+    pair = input_pair(cell, X_PAIR, y_b + 3.9)
+    row_b_top = y_b + 3.9 + 5.0 / 2 + 1.3 + TAPW + 0.6
+
+    # Row A: the tail sources, with the tail line below them
     y_tail = row_b_top + 0.8
     y_a = y_tail + 1.2
-    pa = pmos_sources(cell, 0.0, y_a)
+    pa = tail_sources(cell, 0.0, y_a)
 
-    drops = []
-    for net, (x, y) in g1["exits"].items():
-        drops.append((net, x, y))
-    for g in (g2, g3):
-        for net, (x, y) in g["exits"].items():
-            drops.append((net, x, y))
-    for net, (x, y) in g4["exits"].items():
-        drops.append((net, x, y))
-    for net in ("d1", "d2"):
-        for x, y in pair["ports"][net]:
-            drops.append((net, x, y))
-    f = Frame(cell)
+    # Drop the drains onto their lines
+    drops = [(net, x, y) for g in (g1, g3, g2, g4) for net, (x, y) in g["exits"].items()]
+    drops += [(net, x, y) for net in ("d1", "d2") for x, y in pair["ports"][net]]
     channel(cell, lines, drops)
-    # Bring shunt down the right side onto its line
-    xs = pa["shunt_x"]
-    f.rect("met2", xs - WIRE / 2, lines["shunt"] - WIRE / 2, xs + WIRE / 2, y_a - 0.9)
-    f.rect("met2", min(x for n, x, _ in drops if n == "shunt"), lines["shunt"] - WIRE / 2, xs, lines["shunt"] + WIRE / 2)
     # Join tail: the pair's sources and well, the M13 drains
     tails = pair["ports"]["tail"]
-    xt = pa["tail_x"]
+    xt, yt = pa["tail"]
     f.rect("met2", min(x for x, _ in tails) - 0.25, y_tail - WIRE / 2, xt + WIRE / 2, y_tail + WIRE / 2)
-    f.rect("met2", xt - WIRE / 2, y_tail - WIRE / 2, xt + WIRE / 2, y_a - 0.9)
+    f.rect("met2", xt - WIRE / 2, y_tail - WIRE / 2, xt + WIRE / 2, yt + 0.25)
     for x, y in tails:
         f.rect("met1", x - WIRE / 2, y - 0.1, x + WIRE / 2, y_tail + 0.25)
         via(f, x, y_tail)
     f.label("met2", "tail", xt, y_tail)
-    # Tie the M11/M12 ring to the vdd ring
-    xv = x4 + 2.0
-    f.rect("met1", xv - 0.5, y_b + g4["h"] - TAPW, xv + 0.5, y_a + TAPW)
+    # Tie the M11/M12 ring to the vdd ring up the right side
+    f.rect("met1", x_vdd - TAPW / 2, hc / 2, x_vdd + TAPW / 2, y_a + TAPW)
 
     bb = cell.bounding_box()
     w, h = bb[1][0] - bb[0][0], bb[1][1] - bb[0][1]

@@ -29,8 +29,10 @@ def main():
     args = parser.parse_args()
     lib = gdstk.read_gds(args.gds)
     top = lib.top_level()[0]
+    (x0, y0), (x1, y1) = top.bounding_box()
+    # Size the figure to the cell, 6.2 in wide
+    fig, ax = plt.subplots(figsize=(6.2, 1.2 + 5.4 * (y1 - y0) / (x1 - x0)), dpi=110)
     # Collect the polygons of each layer drawn
-    fig, ax = plt.subplots(figsize=(6.2, 7.2), dpi=110)
     handles = []
     for (layer, dt), name, colour, alpha in LAYERS:
         polys = [p.points for p in top.get_polygons(layer=layer, datatype=dt)]
@@ -41,19 +43,17 @@ def main():
         print(f"plot: {name}, {len(polys)} shapes")
     # Name the ports where they are labelled
     for label in top.get_labels():
-        if label.text in ("inp", "inn", "out", "vbp", "vdd", "vss"):
+        if label.text in ("inp", "inn", "out", "vbp", "vbn", "vdd", "vss"):
             ax.annotate(label.text, label.origin, fontsize=7, weight="bold", ha="center", va="center",
                         bbox=dict(boxstyle="round,pad=0.15", fc="white", ec="none", alpha=0.8))
-    (x0, y0), (x1, y1) = top.bounding_box()
     ax.set_xlim(x0 - 1, x1 + 1)
     ax.set_ylim(y0 - 1, y1 + 1)
     ax.set_aspect("equal")
     ax.set_xlabel("x (um)")
     ax.set_ylabel("y (um)")
     ax.set_title(f"{top.name}: {x1 - x0:.1f} x {y1 - y0:.1f} um, from {args.gds}", fontsize=9)
-    ax.legend(handles=handles, loc="upper center", bbox_to_anchor=(0.5, -0.08), ncol=len(handles),
-              fontsize=7, frameon=False)
-    fig.tight_layout()
+    fig.legend(handles=handles, loc="lower center", ncol=len(handles), fontsize=7, frameon=False)
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(args.output)
     print(f"wrote {args.output} ({Path(args.output).stat().st_size / 1024:.0f} kB)")

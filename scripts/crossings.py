@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/illbeatfilter_crossings.toml"
 WORK = ROOT / "build" / "crossings"
 RECORD = WORK / "crossings.json"
-BENCHES = ("ota_ac", "dac", "filter_ac", "trim")
+BENCHES = ("ota_ac", "dac", "filter_ac", "trim", "eeg")
 STARTUP_CORNERS = ("ss_cold", "sf_1v1_0c")
 MAX_JOBS = 3
 SECTION = "Crossings"
@@ -28,16 +28,19 @@ KELVIN = 273.15
 UT_PER_K = 8.617333e-5
 
 # Start the longest benches first, so that three side by side end together
-ORDER = ("startup", "trim", "dac", "filter_ac", "ota_ac")
+ORDER = ("eeg", "startup", "trim", "dac", "filter_ac", "ota_ac")
 
 # Require these figures of each run, besides those its rows name
-NEEDED = {"ota_ac": ("gm_ns", "gout_ps", "gain_db", "pm_deg", "phase_error_fc_deg"),
+NEEDED = {"ota_ac": ("gm_ns", "gout_ps", "gain_db", "pm_deg", "phase_error_fc_deg", "gain_eeg_db", "gm_ratio"),
           "dac": ("ratio_0", "ratio_16", "ratio_31", "dnl_lsb"),
-          "filter_ac": ("dc_gain_db", "peaking_db", "fc_hz", "offset_mv", "headroom_min_mv"),
+          "filter_ac": ("dc_gain_db", "peaking_db", "fc_hz", "offset_mv", "headroom_min_mv",
+                        "dc_gain_eeg_db", "peaking_eeg_db", "fc_eeg_hz", "headroom_min_eeg_mv"),
           "trim": ("fc_hz", "code", "fc_untrimmed_hz"),
+          "eeg": ("fc_hz", "code", "peaking_db", "dc_gain_db", "settle_ms"),
           "startup": ("settle_ms", "vbp_settle_ms")}
-HEADROOM = ("vsg_master_mv", "vsg_fold_mv", "vgs_load_mv", "vgs_ref_mv", "vsd_tail_mv", "vsd_pair_mv",
-            "vds_out_mv")
+HEADROOM = ("vsg_master_mv", "vsg_fold_mv", "vgs_load_mv", "vgs_shunt_mv", "vgs_ref_mv", "vsd_tail_mv",
+            "vsd_pair_mv", "vds_out_mv")
+RANGES = {"ECG": "", "EEG": "_eeg"}
 
 
 def load(path, seen=()):
@@ -89,7 +92,8 @@ def describe(kinds):
 
 
 def rows(limits, bench, corner):
-    """The locked rows that a bench's figures bear on at a crossing: limits, no samples, every corner."""
+    """The rows (locked and the project's) that a bench's figures bear on at a crossing: limits, no
+    samples, every corner."""
     found = []
     for spec in limits.get("spec", []):
         owner, _, figure = spec["figure"].partition(".")
@@ -132,22 +136,21 @@ def judge(bench, corner, figures, limits, kinds):
     # Check what the run simulated against the configuration
     simulated = run_netlists(bench, corner)
     if not simulated:
-        return "FAILED", [f"no netlists in {run_folder(bench, corner)}: delete its record and rerun"]
+        return "FAILED", [f"no netlists in {run_folder(bench, corner)}"]
     for cell, (read, _) in simulated.items():
         kind = kinds.get(cell, "nothing")
         if (read == "schematic") != (kind == "schematic"):
-            return "FAILED", [f"the run simulated the {read} of {cell}, the configuration names its {kind}: "
-                              "delete build/crossings and rerun"]
+            return "FAILED", [f"the run simulated the {read} of {cell}, the configuration names its {kind}"]
 
     # Check that every figure is there
     wanted = list(NEEDED.get(bench, ())) + [figure for _, figure, *_ in rows(limits, bench, corner)]
     if bench == "filter_ac":
-        wanted += HEADROOM
+        wanted += [headroom_key(key, tag) for key in HEADROOM for tag in RANGES.values()]
     missing = [name for name in dict.fromkeys(wanted) if not math.isfinite(figures.get(name, math.nan))]
     if missing:
         return "FAILED", [f"printed no {', '.join(missing)}"]
 
-    # Judge the locked rows
+    # Judge the rows
     verdict = "met"
     for name, figure, low, high, unit in rows(limits, bench, corner):
         number = figures[figure]
@@ -157,8 +160,13 @@ def judge(bench, corner, figures, limits, kinds):
             verdict = "MISSED"
     if not notes:
         verdict = "ran"
-        notes.append("no locked row reads this bench")
+        notes.append("no row reads this bench")
     return verdict, notes
+
+
+def headroom_key(key, tag):
+    """vsg_master_mv in ECG, vsg_master_eeg_mv in EEG."""
+    return key.removesuffix("_mv") + tag + "_mv"
 
 
 def five_ut_mv(temp):
@@ -188,8 +196,8 @@ def section(results, where, corner_table, kinds):
                "the runs marked FAILED simulated another netlist than the others")
             + " (digests in build/crossings/crossings.json). The trim bench searches its code at 27 C at "
             "each corner, as production does; every other bench runs at the corner's temperature. A verdict "
-            "names the locked rows that the bench's figures bear on at every corner; no row reads dac, "
-            "whose figures are reported.")
+            "names the rows, locked and the project's own, that the bench's figures bear on at every "
+            "corner; no row reads dac, whose figures are reported.")
     lines = [SECTION, "-" * len(SECTION), ""] + textwrap.wrap(text, 100) + [""]
     lines += rst_table(("corner", "process", "vdd", "temp", "res/cap"),
                        [(name, corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C",
@@ -201,18 +209,19 @@ def section(results, where, corner_table, kinds):
              f"{result['verdict']}: {'; '.join(result['notes'])}") for result in results]
     lines += rst_table(("corner", "bench", "figures", "verdict"), body)
 
-    # Mark the headroom of the composites against 5 UT at each corner's temperature
-    lines += ["", "Headroom of the composites in OTA D and the bias (filter_ac, mV) against 5 UT at the",
-              "corner's temperature; a figure under 5 UT is marked with an asterisk.", ""]
+    # Mark the headroom of the composites against 5 UT at each corner's temperature, in both ranges
+    lines += ["", "Headroom of the composites in OTA D and the bias (filter_ac at code 16, mV) against 5 UT",
+              "at the corner's temperature, in both ranges; a figure under 5 UT is marked with an asterisk.", ""]
     body = []
     for result in results:
         if result["bench"] != "filter_ac" or "failed" in result["figures"]:
             continue
         limit = five_ut_mv(where[result["corner"]]["temp"])
-        cells = [f"{result['figures'][key]:.0f}{'*' if result['figures'][key] < limit else ''}"
-                 if key in result["figures"] else "-" for key in HEADROOM]
-        body.append((result["corner"], f"{limit:.0f}", *cells))
-    lines += rst_table(("corner", "5 UT", *(key.removesuffix("_mv") for key in HEADROOM)), body)
+        for band, tag in RANGES.items():
+            values = [result["figures"].get(headroom_key(key, tag)) for key in HEADROOM]
+            cells = [f"{value:.0f}{'*' if value < limit else ''}" if value is not None else "-" for value in values]
+            body.append((result["corner"], band, f"{limit:.0f}", *cells))
+    lines += rst_table(("corner", "range", "5 UT", *(key.removesuffix("_mv") for key in HEADROOM)), body)
     return lines
 
 
@@ -228,8 +237,8 @@ def main():
 
     # Read the configuration, its corners and what it simulates
     tables = load(CONFIG)
-    limits = next((table for table in tables if "spec" in table), None)
-    if limits is None:
+    limits = {"spec": [spec for table in tables for spec in table.get("spec", [])]}
+    if not limits["spec"]:
         raise SystemExit(f"crossings: {CONFIG} includes no rows")
     own = {corner["name"]: corner for corner in tables[0].get("corner", [])}
     where = corners(tables)
@@ -244,8 +253,7 @@ def main():
     jobs += [("startup", corner) for corner in STARTUP_CORNERS]
     jobs.sort(key=lambda job: ORDER.index(job[0]))
     review_runs.WORK = WORK
-    done = sum(run_folder(*job).with_name(run_folder(*job).name + ".json").is_file() for job in jobs)
-    print(f"crossings: {len(jobs)} runs, {done} recorded before, {args.jobs} side by side", flush=True)
+    print(f"crossings: {len(jobs)} runs, each simulated anew, {args.jobs} side by side", flush=True)
 
     # Run them, each judged as it ends
     results = {}
@@ -276,8 +284,7 @@ def main():
             if digest != common and result["verdict"] != "FAILED":
                 result["verdict"] = "FAILED"
                 result["other_netlist"] = True
-                result["notes"] = [f"simulated another {cell} netlist ({digest}) than most runs ({common}): "
-                                   "delete its record and rerun"]
+                result["notes"] = [f"simulated another {cell} netlist ({digest}) than most runs ({common})"]
                 print(f"crossings: {result['bench']} at {result['corner']}: {result['notes'][0]}", flush=True)
 
     # Keep the record and the section, in corner order

@@ -2,7 +2,6 @@
 """Design review runs"""
 
 import argparse
-import json
 import os
 import re
 import shutil
@@ -18,17 +17,25 @@ WORK = Path("build/review")
 TIGHT = "gmin=1e-15 abstol=1e-15 chgtol=1e-18 vntol=1e-9 reltol=1e-4"
 TIGHTER = "gmin=1e-16 abstol=1e-16 chgtol=1e-19 vntol=1e-10 reltol=1e-5"
 FIGURES = re.compile(r"^(\w+) (\S+)(?: [^:]*)?: (.*)$")
-PROBES = """let i_pair_pa = 1e12*(@m.xota.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xota.xm1b.msky130_fd_pr__pfet_01v8_lvt[id])
-let i_load_pa = 1e12*@m.xota.xm7c.msky130_fd_pr__nfet_01v8_lvt[id]
-let i_load2_pa = 1e12*@m.xota.xm8c.msky130_fd_pr__nfet_01v8_lvt[id]
-let i_shunt_pa = 1e12*@m.xota.xm5c.msky130_fd_pr__nfet_01v8_lvt[id]
-let load_share = i_load_pa/i_pair_pa
-print i_pair_pa i_load_pa i_load2_pa i_shunt_pa load_share
+PROBES = """  let i_pair_pa = 1e12*(@m.xota.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xota.xm1b.msky130_fd_pr__pfet_01v8_lvt[id])
+  let i_load_pa = 1e12*@m.xota.xm7c.msky130_fd_pr__nfet_01v8_lvt[id]
+  let i_load2_pa = 1e12*@m.xota.xm8c.msky130_fd_pr__nfet_01v8_lvt[id]
+  let i_shunt_pa = 1e12*@m.xota.xm5c.msky130_fd_pr__nfet_01v8_lvt[id]
+  let i_shunt2_pa = 1e12*@m.xota.xm6c.msky130_fd_pr__nfet_01v8_lvt[id]
+  let load_share = i_load_pa/i_pair_pa
+  let one_minus_m = i_load_pa/(i_load_pa + i_shunt_pa)
+  let one_minus_m2 = i_load2_pa/(i_load2_pa + i_shunt2_pa)
+  echo "i_pair{$tag}_pa = $&i_pair_pa"
+  echo "i_load{$tag}_pa = $&i_load_pa"
+  echo "i_shunt{$tag}_pa = $&i_shunt_pa"
+  echo "load_share{$tag} = $&load_share"
+  echo "one_minus_m{$tag} = $&one_minus_m"
+  echo "one_minus_m2{$tag} = $&one_minus_m2"
 """
 KEPT_SECTIONS = ("Crossings", "Layout review runs", "Model against temperature", "Model fitted at tt and at the corner",
-                 "THD at the fs crossing", "DC-gain spread over 200 samples")
+                 "THD at the fs crossing", "DC-gain spread over 200 samples", "Shunt ratio over 60 samples")
 STANDIN = """* ibf_ota stand-in: 9.4 nS into 100 GOhm
-.subckt ibf_ota inp inn out vbp vdd vss
+.subckt ibf_ota inp inn out vbp vbn vdd vss
 Gota vss out inp inn 9.4n
 Rout out vss 100g
 .ends ibf_ota
@@ -72,15 +79,11 @@ def variant_deck(bench, name, edit):
 def simulate(config, bench, corner="tt", at=None, tolerate=False):
     """Run one bench at one corner; return its figures and the CPU seconds it took.
 
-    A run that finished before is read back from its record instead of run again. With
-    tolerate, a run that prints no figures returns {"failed": its message} instead of stopping.
+    Every call simulates: signoff empties the run folder first, and nothing is read back from an
+    earlier run. With tolerate, a run that prints no figures returns {"failed": its message}
+    instead of stopping.
     """
     out = WORK / "out" / f"{Path(config).stem}.{bench}.{corner}{'.' + at if at else ''}"
-    record = out.with_name(out.name + ".json")
-    if record.is_file():
-        saved = json.loads(record.read_text())
-        print(f"review: {bench} at {corner} from {record}", flush=True)
-        return saved["figures"], saved["cpu"]
     out.parent.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0", "-j", "1",
                "--out", str(out)] + (["--at", at] if at else [])
@@ -111,9 +114,18 @@ def simulate(config, bench, corner="tt", at=None, tolerate=False):
             raise SystemExit(f"review: {bench} at {corner} failed: {message}")
         reason = re.search(r"failed: (.*?)(; see |$)", message, re.S)
         figures = {"failed": (reason.group(1) if reason else message).strip()}
-    record.write_text(json.dumps({"figures": figures, "cpu": cpu}))
     print(f"review:   {line[:160]}  ({cpu:.0f} s CPU, {time.monotonic() - start:.0f} s)", flush=True)
     return figures, cpu
+
+
+def probed_ota_ac():
+    """ota_ac with the branch currents of the OTA printed in both ranges, by device name, which only a
+    schematic keeps."""
+    def insert(text):
+        if text.count("\n  op\n") != 1:
+            raise SystemExit("review: ota_ac has no single operating point to probe after")
+        return text.replace("\n  op\n", "\n  op\n" + PROBES)
+    return variant_deck("ota_ac", "ota_ac_probed", insert)
 
 
 def run_all(jobs, workers):
@@ -126,8 +138,7 @@ def run_all(jobs, workers):
 def rows(workers):
     """Every review run: (finding, what was run, figures compared, verdict)."""
     WORK.mkdir(parents=True, exist_ok=True)
-    # Probe the branch currents by device name, which only a schematic keeps
-    probed = variant_deck("ota_ac", "ota_ac_probed", lambda text: text.replace("\nop\n", "\nop\n" + PROBES, 1))
+    probed = probed_ota_ac()
     base = configuration("base", benches=[probed] + [project_bench(name) for name in
                                                      ("dac", "thd", "startup", "function")])
 

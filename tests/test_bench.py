@@ -1,6 +1,8 @@
 # Bench and post-processing helpers
 
 import math
+import shutil
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -62,20 +64,48 @@ def test_corner_needs_the_signoff_environment(monkeypatch):
         bench.Corner.from_environment()
 
 
+def write_ladder_ranges(cases, tmp_path, eeg_scale=3.0, ecg="ladder_ac.txt"):
+    """The 150 Hz ladder as filter_ac.txt and, its frequencies divided by eeg_scale, as filter_ac_eeg.txt."""
+    text = (cases / ecg).read_text().replace("v(n2)", "gain")
+    (tmp_path / "filter_ac.txt").write_text(text)
+    lines = text.splitlines()
+    rows = [" ".join([f"{float(line.split()[0]) / eeg_scale:.8e}"] + line.split()[1:]) for line in lines[1:]]
+    (tmp_path / "filter_ac_eeg.txt").write_text("\n".join([lines[0]] + rows) + "\n")
+
+
 def test_filter_ac_post_on_the_ladder_case(cases, tmp_path, monkeypatch):
     monkeypatch.setattr(post, "AC_SPAN", (1.0, 1000.0))
-    text = (cases / "ladder_ac.txt").read_text().replace("v(n2)", "gain")
-    (tmp_path / "filter_ac.txt").write_text(text)
+    write_ladder_ranges(cases, tmp_path)
     figures = post.filter_ac(tmp_path)
     assert figures["dc_gain_db"] == pytest.approx(-6.0206, abs=0.01)
     assert figures["fc_hz"] == pytest.approx(150.0, rel=0.005)
     assert figures["peaking_db"] < 0.01
 
+    # Read EEG from its own file: the same ladder at a third of the frequency
+    assert figures["fc_eeg_hz"] == pytest.approx(50.0, rel=0.005)
+    assert figures["dc_gain_eeg_db"] == pytest.approx(-6.0206, abs=0.01)
+    assert figures["peaking_eeg_db"] < 0.01
+
+
+def test_filter_ac_post_keeps_the_ranges_apart(cases, tmp_path, monkeypatch):
+    monkeypatch.setattr(post, "AC_SPAN", (1.0, 1000.0))
+    write_ladder_ranges(cases, tmp_path, eeg_scale=2.0)
+    figures = post.filter_ac(tmp_path)
+    assert figures["fc_hz"] == pytest.approx(150.0, rel=0.005)
+    assert figures["fc_eeg_hz"] == pytest.approx(75.0, rel=0.005)
+
 
 def test_filter_ac_post_fails_on_a_cut_file(cases, tmp_path, monkeypatch):
     monkeypatch.setattr(post, "AC_SPAN", (1.0, 1000.0))
-    text = (cases / "ladder_ac_cut.txt").read_text().replace("v(n2)", "gain")
-    (tmp_path / "filter_ac.txt").write_text(text)
+    write_ladder_ranges(cases, tmp_path, ecg="ladder_ac_cut.txt")
+    with pytest.raises(WaveformError):
+        post.filter_ac(tmp_path)
+
+
+def test_filter_ac_post_fails_without_the_eeg_file(cases, tmp_path, monkeypatch):
+    monkeypatch.setattr(post, "AC_SPAN", (1.0, 1000.0))
+    write_ladder_ranges(cases, tmp_path)
+    (tmp_path / "filter_ac_eeg.txt").unlink()
     with pytest.raises(WaveformError):
         post.filter_ac(tmp_path)
 
@@ -155,3 +185,186 @@ def test_vbp_settle_time_refuses_a_bias_that_never_starts():
     time = np.linspace(0, 0.08, 8001)
     with pytest.raises(bench.BenchError):
         bench.vbp_settle_time(time, np.full_like(time, 1.2), 1.2, 0.01, 0.08)
+
+
+BOLTZMANN = 1.380649e-23
+
+
+def thermal_uvrms(ohms, f_lo, f_hi, kelvin=300.15):
+    return 1e6 * math.sqrt(4 * BOLTZMANN * kelvin * ohms * (f_hi - f_lo))
+
+
+def noise_run(cases, folder, eeg="noise_bands_eeg.txt"):
+    """A run folder with the resistor tables under the names that benches/noise.sp writes."""
+    shutil.copy(cases / "noise_bands_ecg.txt", folder / "noise.txt")
+    if eeg is not None:
+        shutil.copy(cases / eeg, folder / "noise_eeg.txt")
+    return folder
+
+
+def test_noise_post_integrates_each_range_over_its_band(cases, tmp_path):
+    figures = post.noise(noise_run(cases, tmp_path))
+    # 10 kOhm over 0.5 to 150 Hz; 2.5 kOhm over 0.5 to 50 Hz
+    assert figures["vn_uvrms"] == pytest.approx(thermal_uvrms(10e3, 0.5, 150), rel=1e-3)
+    assert figures["vn_eeg_uvrms"] == pytest.approx(thermal_uvrms(2.5e3, 0.5, 50), rel=1e-3)
+    assert figures["vn_1hz_nv"] == pytest.approx(12.872, rel=1e-3)
+
+
+@pytest.mark.parametrize("eeg", [None, "noise_bands_eeg_cut.txt", "noise_bands_eeg_short.txt"])
+def test_noise_post_fails_without_a_whole_eeg_table(cases, tmp_path, eeg):
+    with pytest.raises(WaveformError):
+        post.noise(noise_run(cases, tmp_path, eeg))
+
+
+def test_noise_contributions_read_the_range_asked_for(tmp_path):
+    (tmp_path / "noise_contributions.txt").write_text(
+        "onoise_total.m.xdut.xa.xm1.msky130_fd_pr__pfet_01v8_lvt = 3.0e-06\n")
+    (tmp_path / "noise_contributions_eeg.txt").write_text(
+        "onoise_total.m.xdut.xb.xm2.msky130_fd_pr__nfet_01v8_lvt = 5.0e-06\n")
+    assert post.noise_contributions(tmp_path) == [(3.0e-06, "m.xdut.xa.xm1.msky130_fd_pr__pfet_01v8_lvt")]
+    assert post.noise_contributions(tmp_path, tag="_eeg") == [(5.0e-06, "m.xdut.xb.xm2.msky130_fd_pr__nfet_01v8_lvt")]
+    (tmp_path / "noise_contributions_eeg.txt").unlink()
+    with pytest.raises(OSError):
+        post.noise_contributions(tmp_path, tag="_eeg")
+
+
+def test_eeg_toggle_rises_then_falls_with_1_us_edges():
+    assert bench.eeg_toggle(FakeCorner()) == "pwl(0 0 0.05 0 0.050001 1.2 0.25 1.2 0.250001 0)"
+
+
+def toggle_record(step_eeg, tau_eeg, step_ecg, tau_ecg, phase_eeg=0.4):
+    """vout: a 15 mV tone at the tone frequency, shifted by phase_eeg in EEG, with a decaying step
+    after each edge."""
+    time = np.linspace(0, bench.EEG_STOP_S, 45001)
+    raise_s, drop_s = bench.EEG_RAISE_S, bench.EEG_DROP_S
+    into = (time > raise_s) & (time < drop_s)
+    back = time >= drop_s
+    phase = np.where(into, phase_eeg, 0.0)
+    vout = 0.45 + 15e-3 * np.sin(2 * math.pi * bench.EEG_TONE_HZ * time + phase)
+    vout[into] += step_eeg * np.exp(-(time[into] - raise_s) / tau_eeg)
+    vout[back] += step_ecg * np.exp(-(time[back] - drop_s) / tau_ecg)
+    return time, vout
+
+
+def test_toggle_settling_times_each_edge():
+    # 10 mV with 4 ms into EEG, -5 mV with 12 ms back: 1 mV after 4 ms ln 10 and 12 ms ln 5
+    time, vout = toggle_record(10e-3, 4e-3, -5e-3, 12e-3)
+    result = bench.toggle_settling(time, vout)
+    assert result["settle_to_eeg_s"] == pytest.approx(4e-3 * math.log(10), rel=0.02)
+    assert result["settle_to_ecg_s"] == pytest.approx(12e-3 * math.log(5), rel=0.02)
+    assert result["excursion_v"] == pytest.approx(10e-3, rel=0.05)
+
+
+def test_toggle_settling_takes_each_range_against_its_own_response():
+    # Swap the steps: the slower edge moves with them
+    time, vout = toggle_record(-5e-3, 12e-3, 10e-3, 4e-3)
+    result = bench.toggle_settling(time, vout)
+    assert result["settle_to_eeg_s"] == pytest.approx(12e-3 * math.log(5), rel=0.02)
+    assert result["settle_to_ecg_s"] == pytest.approx(4e-3 * math.log(10), rel=0.02)
+
+
+def test_toggle_settling_reads_zero_inside_the_band():
+    # A phase step of the tone alone is the new response at once
+    time, vout = toggle_record(0.3e-3, 4e-3, -0.2e-3, 12e-3)
+    result = bench.toggle_settling(time, vout)
+    assert result["settle_to_eeg_s"] == 0 and result["settle_to_ecg_s"] == 0
+    assert result["excursion_v"] == pytest.approx(0.3e-3, rel=0.05)
+
+
+def test_toggle_settling_refuses_a_cut_record():
+    time, vout = toggle_record(10e-3, 4e-3, -5e-3, 12e-3)
+    keep = time <= 0.4
+    with pytest.raises(bench.BenchError):
+        bench.toggle_settling(time[keep], vout[keep])
+
+
+def test_toggle_settling_refuses_a_garbled_record():
+    time, vout = toggle_record(10e-3, 4e-3, -5e-3, 12e-3)
+    vout[20000] = np.nan
+    with pytest.raises(bench.BenchError):
+        bench.toggle_settling(time, vout)
+    with pytest.raises(bench.BenchError):
+        bench.toggle_settling(time, vout[:-1])
+
+
+def test_toggle_settling_refuses_a_record_still_moving():
+    # 100 mV back into ECG with 50 ms: its last two periods still differ by about 2 mV
+    time, vout = toggle_record(10e-3, 4e-3, -100e-3, 50e-3)
+    with pytest.raises(bench.BenchError, match="still moving"):
+        bench.toggle_settling(time, vout)
+
+
+def test_toggle_settling_refuses_a_level_held_under_two_periods():
+    time, vout = toggle_record(10e-3, 4e-3, -5e-3, 12e-3)
+    with pytest.raises(bench.BenchError, match="two periods"):
+        bench.toggle_settling(time, vout, drop_s=bench.EEG_RAISE_S + 0.08)
+
+
+def supply_record(ecg, eeg):
+    """Supply current (negative, as i(vdd) reads) at ecg before the raise and after the drop, eeg between."""
+    time = np.linspace(0, bench.EEG_STOP_S, 3051)
+    inside = (time > bench.EEG_RAISE_S) & (time < bench.EEG_DROP_S)
+    return time, -np.where(inside, eeg, ecg)
+
+
+def test_range_current_ratio_reads_ecg_over_eeg():
+    time, idd = supply_record(22e-9, 7e-9)
+    assert bench.range_current_ratio(time, idd) == pytest.approx(22 / 7)
+
+
+@pytest.mark.parametrize("ecg, eeg", [(22e-9, 22e-9), (7e-9, 22e-9), (22e-9, 12e-9)])
+def test_range_current_ratio_fails_where_the_range_did_not_change(ecg, eeg):
+    # the same current, the ranges swapped, and a cut of 1.8 only
+    time, idd = supply_record(ecg, eeg)
+    with pytest.raises(bench.BenchError):
+        bench.range_current_ratio(time, idd)
+
+
+def test_range_current_ratio_refuses_a_cut_or_garbled_record():
+    time, idd = supply_record(22e-9, 7e-9)
+    with pytest.raises(bench.BenchError):
+        bench.range_current_ratio(time[:2000], idd[:2000])
+    idd[2500] = np.inf
+    with pytest.raises(bench.BenchError):
+        bench.range_current_ratio(time, idd)
+
+
+def fake_eeg_bench(monkeypatch, temp, settle):
+    """bench_eeg on a fake die: each sweep reads a cutoff from its temperature."""
+    corner = SimpleNamespace(vdd=1.2, temp=temp)
+    trimmed = bench.Trim(code=12, fc_hz=150.3, fc_tone_hz=150.1, fc_untrimmed_hz=144.0, search=None,
+                         out_of_range=True)
+    sweeps = []
+
+    def sweep(corner, code, temp, name):
+        sweeps.append((code, temp))
+        fc = 50.0 if temp == bench.TRIM_TEMP else 53.0
+        return {"fc_hz": fc, "peaking_db": 0.2, "dc_gain_db": -6.03}
+
+    monkeypatch.setattr(bench, "production_trim", lambda corner: trimmed)
+    monkeypatch.setattr(bench, "eeg_sweep", sweep)
+    monkeypatch.setattr(bench, "eeg_toggle_record", lambda corner, code: {
+        "settle_to_eeg_s": settle[0], "settle_to_ecg_s": settle[1], "excursion_v": 2e-3, "current_ratio": 3.1})
+    return bench.bench_eeg(corner), sweeps
+
+
+@pytest.mark.parametrize("settle", [(0.030, 0.012), (0.012, 0.030)])
+def test_bench_eeg_takes_the_slower_edge(monkeypatch, settle):
+    figures, _ = fake_eeg_bench(monkeypatch, 70.0, settle)
+    assert figures["settle_ms"] == pytest.approx(30.0)
+    assert (figures["settle_to_eeg_ms"], figures["settle_to_ecg_ms"]) == pytest.approx(
+        (1e3 * settle[0], 1e3 * settle[1]))
+
+
+def test_bench_eeg_reads_the_cutoff_at_27_c_and_the_rest_at_the_corner(monkeypatch):
+    figures, sweeps = fake_eeg_bench(monkeypatch, 70.0, (0.01, 0.02))
+    assert sweeps == [(12, None), (12, bench.TRIM_TEMP)]
+    assert figures["fc_hz"] == 50.0 and figures["fc_corner_hz"] == 53.0
+    assert figures["code"] == 12 and figures["out_of_range"] == 1 and figures["fc_ecg_hz"] == 150.3
+    assert figures["current_ratio"] == 3.1 and figures["excursion_mv"] == pytest.approx(2.0)
+
+
+def test_bench_eeg_sweeps_once_at_27_c(monkeypatch):
+    figures, sweeps = fake_eeg_bench(monkeypatch, 27.0, (0.01, 0.02))
+    assert sweeps == [(12, None)]
+    assert figures["fc_hz"] == figures["fc_corner_hz"]

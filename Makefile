@@ -4,7 +4,7 @@ CONFIG := signoff/illbeatfilter.toml
 PYTHON := python3
 GENERATED := ip/ibf_bias.spice ip/ibf_caps.spice ip/ibf_trim_dac.spice
 
-.PHONY: all build netlists layout layout-plot model gmid test filter signoff review layout-review shunt-spread crossings records records-trim clean deps
+.PHONY: all build netlists layout layout-plot model gmid test filter signoff review layout-review shunt-spread crossings records records-eeg records-trim clean deps
 
 all: build test
 
@@ -76,6 +76,10 @@ crossings: deps layout model
 ONLY ?= model codes ecg thd noise check tempco
 records: deps layout model
 	$(PYTHON) scripts/records.py --only $(ONLY)
+
+# The EEG cutoff over 20 seeds at each corner on transistors (the row eeg_fc_mc), once, outside CI
+records-eeg: deps layout model
+	$(PYTHON) scripts/records.py --only eeg --jobs 6
 
 # 300 trim samples at ss_cold and at ff_hot on transistors and their histogram, once, outside CI
 records-trim: deps layout model

@@ -213,10 +213,13 @@ both write their sections of doc/review_runs.rst and simulate the extracted OTA.
      - At fs 1.3 V 70 C the bias master sits at VSG 128 mV, the fold diode at 133 mV and the
        input pair at VSD 131 mV, under 5 UT (148 mV).
      - medium
-     - Not mended: it needs a lower W/L in the master and in the tails it mirrors, which the
-       drawn OTA carries. Listed in signoff/pending.
-     - *crossings*: filter_ac and trim at fs 1.3 V 70 C with extracted OTAs: every row holds
-       there (dc_gain -6.03 dB, peaking 0.09 dB, trimmed fc 148.9 Hz at code 16).
+     - Mended in ECG for the master and the fold diode: every composite on vbp now has W/L 1/40
+       and the PMOS output mirror 1/92 (for the EEG range at ff_hot). The input pair, and in EEG
+       the master and the fold diode, stay under 5 UT there; listed in signoff/pending.
+     - *crossings* (second run after the shared shunt bias and the EEG range): at fs 1.3 V 70 C
+       the master reads 169 mV, the fold diode 172 mV and the pair 130 mV in ECG, and 104, 102
+       and 126 mV in EEG; every row holds there (trimmed fc 150.6 Hz at code 17, EEG cutoff
+       50.86 Hz, dc_gain -6.04 dB in EEG).
    * - D3
      - The README's test command fails on a fresh machine, since only .ci/run installed pytest,
        numpy and matplotlib.
@@ -361,7 +364,12 @@ column names the run that will cover them, and holds no result until it exists.
      - medium
      - Every run simulates, with no read-back and no cache; ``review``, ``crossings``,
        ``shunt-spread`` and ``signoff`` in the Makefile depend on deps, layout and model.
-     - RESULT_B2
+     - *crossings*, twice in this checkout, the first with no build/crossings folder: the first
+       run simulated all 37 runs (58 CPU-minutes) and recorded one FAILED (the eeg bench at sf 1.1
+       V 0 C, a switch in the bias block, since mended: doc/notes/bias-switch-wells.md). After that
+       netlist change the second run simulated all 37 anew (63 CPU-minutes) and recorded 30 met, 7
+       ran (dac, which no row reads) and none failed, with the new netlist's figures (the eeg bench
+       at sf 1.1 V 0 C reads 50.27 Hz).
    * - C1
      - An integer target T is too coarse for the code step: a b/(a + b) is about 72 cycles at code
        16, so one count of T is 1.4 % of the cutoff and its floor biases the target 0.7 % fast;

@@ -53,6 +53,10 @@ section Results).
    * - pd
      - 0 V
      - The filter must run. Power-down holds V1 to V3 at vcm.
+   * - eeg
+     - 0 V
+     - Trim in ECG. The stored code also serves the EEG range, whose cutoff falls by 3.0 at
+       the same code (50 Hz for a die trimmed to 150 Hz); you need not trim it apart.
    * - vout
      - a buffer of at most 0.5 pF, probe included, and at least 10 GOhm
      - vout is an integrator node. Its 0.5 pF load is part of the 27 pF of C3, so the code

@@ -594,8 +594,19 @@ def bench_eeg(corner):
             "code": result.code, "out_of_range": int(result.out_of_range), "fc_ecg_hz": result.fc_hz}
 
 
+def bench_eeg_cutoff(corner):
+    """The EEG cutoff at 27 C at the ECG production-trim code, alone: the seeds' record of the eeg bench.
+
+    One trim session and one sweep, about 2.5 CPU-minutes at tt.
+    """
+    result = production_trim(corner)
+    swept = eeg_sweep(corner, result.code, TRIM_TEMP, "eeg_sweep_27")
+    return {"fc_hz": swept["fc_hz"], "code": result.code, "out_of_range": int(result.out_of_range),
+            "fc_ecg_hz": result.fc_hz}
+
+
 BENCHES = {"trim": bench_trim, "tempco": bench_tempco, "function": bench_function, "startup": bench_startup,
-           "eeg": bench_eeg}
+           "eeg": bench_eeg, "eeg_cutoff": bench_eeg_cutoff}
 
 
 def main(argv=None):

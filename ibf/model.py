@@ -28,6 +28,14 @@ M_GRID = np.linspace(0.05, 0.95, 181)
 # Largest tolerated disagreement of the DC sweep's slope with the AC gm
 SLOPE_TOLERANCE = 0.05
 
+# EEG range: the OTA current's ratio to ECG must lie in this window (1/3.2 by design), and each
+# quantity's factor beyond the current in the other, or it no longer follows the current
+EEG_CURRENT_WINDOW = (0.15, 0.6)
+EEG_FACTOR_WINDOW = (0.5, 2.0)
+
+# Quantities of one OTA characterised in each range, and how each goes with the current
+RANGE_QUANTITIES = {"current": 0, "gm": 1, "gout": 1, "fp": 1, "sw": -1, "kf": 0}
+
 
 class ModelFitError(ValueError):
     """Bench data that are garbled, truncated or do not fit the model's form."""
@@ -55,6 +63,12 @@ class Parameters:
     c3: float
     sw16: float
     kf: float
+    ki_eeg: float
+    kgm_eeg: float
+    kgout_eeg: float
+    kfp_eeg: float
+    ksw_eeg: float
+    kkf_eeg: float
     tref: float = TREF
 
     def card(self, name="ibfm"):
@@ -256,6 +270,50 @@ def temperature_law(temps, values, tref=TREF):
     slope = (x2 - x1) / (t2 - t1)
     at_ref = x1 + slope * (tref - t1)
     return at_ref, slope / at_ref
+
+
+def range_factors(ecg, eeg):
+    """Factors of the EEG range from one OTA characterised in both ranges at the same code.
+
+    ecg and eeg map each of RANGE_QUANTITIES to its value: the OTA's supply current, gm, g_out,
+    the pole, the white noise sw and the 1/f noise kf. The model scales every OTA current by
+    ki_eeg; gm, g_out and the pole go as the current and sw as its inverse, so each factor is
+    the quantity's own ratio over what the current alone gives. kf does not follow the current.
+    Returns ki_eeg, kgm_eeg, kgout_eeg, kfp_eeg, ksw_eeg and kkf_eeg.
+    """
+    values = {}
+    for name, table in (("ECG", ecg), ("EEG", eeg)):
+        missing = [key for key in RANGE_QUANTITIES if key not in table]
+        if missing:
+            raise ModelFitError(f"{name} run lacks {', '.join(missing)}")
+        for key in RANGE_QUANTITIES:
+            try:
+                number = float(table[key])
+            except (TypeError, ValueError):
+                raise ModelFitError(f"{name} {key}: not a number: {table[key]!r}") from None
+            if not (math.isfinite(number) and number > 0):
+                raise ModelFitError(f"{name} {key} is {number:.4g}, not a positive number")
+            values[name, key] = number
+
+    # Take the current's ratio
+    ki = values["EEG", "current"] / values["ECG", "current"]
+    low, high = EEG_CURRENT_WINDOW
+    if not low <= ki <= high:
+        raise ModelFitError(f"the OTA current in EEG is {ki:.3g} of ECG, outside {low:g} to {high:g}: "
+                            "the range did not switch, or the runs are swapped")
+
+    # Divide out the current's share of each ratio
+    factors = {"ki_eeg": ki}
+    for key, power in RANGE_QUANTITIES.items():
+        if key == "current":
+            continue
+        factor = values["EEG", key] / values["ECG", key] / ki**power
+        low, high = EEG_FACTOR_WINDOW
+        if not low <= factor <= high:
+            raise ModelFitError(f"{key} in EEG is {factor:.3g} times what the current gives, outside "
+                                f"{low:g} to {high:g}: one range factor cannot stand for it")
+        factors[f"k{key}_eeg"] = factor
+    return factors
 
 
 def _kink(t, m):

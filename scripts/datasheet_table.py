@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from review_runs import replace_section, rst_table  # noqa: E402
 
 LIMITS = ROOT / "signoff/illbeatfilter.limits.toml"
+PROJECT = ROOT / "signoff/illbeatfilter.toml"
 SECTION = "Specification"
 
 
@@ -43,12 +44,16 @@ def main():
     parser.add_argument("--output", type=Path, default=ROOT / "doc/datasheet.rst")
     args = parser.parse_args()
 
+    # Take the specification's rows from the lock, the project's own from its configuration
     specs = {spec["about"]: spec for spec in tomllib.loads(LIMITS.read_text())["spec"]}
+    own = {spec["about"]: {**spec, "name": spec["name"] + " (project)"}
+           for spec in tomllib.loads(PROJECT.read_text()).get("spec", [])}
+    specs.update(own)
     rows = []
     for row in read_table(args.run / "spec" / "table.md"):
         spec = specs.get(row["Row"])
         if spec is None:
-            raise SystemExit(f"datasheet: the row '{row['Row'][:60]}' is not in {LIMITS.name}")
+            raise SystemExit(f"datasheet: the row '{row['Row'][:60]}' is in neither {LIMITS.name} nor {PROJECT.name}")
         status = re.sub(r"on the schematic", "with extracted OTAs", row["Status"])
         try:
             ends = [float(row["Least"]), float(row["Greatest"])]
@@ -70,7 +75,8 @@ def main():
              "The four OTAs are the extracted layout (capacitance only); the DAC, the bias block and the",
              "capacitor arrays are schematics, which signoff's own table calls \"on the schematic\". The margin",
              "is the distance of the figure nearest a limit inside it, in the row's unit; a row without a",
-             "limit shows the range of its figure over the corners, or its mean and 3 sigma.", ""]
+             "limit shows the range of its figure over the corners, or its mean and 3 sigma. Rows marked",
+             "(project) are the project's own, beyond the specification: the EEG range and the power budgets.", ""]
     lines += rst_table(("row", "limit", "worst or range", "unit", "where", "margin", "status"), rows)
     replace_section(args.output, SECTION, lines + [""])
     print(f"datasheet: wrote the {SECTION} section of {args.output}", flush=True)

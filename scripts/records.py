@@ -33,18 +33,15 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 TRIM_CORNERS = ("ss_cold", "ff_hot")
 TRIM_SAMPLES = 300
 SPREAD_SAMPLES = 200
+EEG_SAMPLES = 20
 CROSSINGS = "crossings/illbeatfilter_crossings.toml"
 FS_CROSSING = "fs_1v3_70c"
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = ([-+0-9.eE]+|nan|inf)$", re.M)
 
 
-REUSE = False
-
-
 def run(config, bench, corner, out, samples=0, jobs=1):
-    """One signoff sim; returns the folder of its run at the corner (with --reuse, the last run's)."""
-    if REUSE:
-        return out / "spec" / bench / corner
+    """One signoff sim; returns the folder of its run at the corner. Every call simulates: signoff
+    empties the folder first, and no earlier run is read back."""
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples), "-j", str(jobs),
                "--out", str(out)]
     print(f"records: {' '.join(command)}", flush=True)
@@ -176,6 +173,19 @@ def trim_codes(corner):
     return codes, failed
 
 
+def eeg_cutoffs(corner):
+    """EEG cutoffs, codes and out-of-range flags of every sample of an eeg_cutoff run, and the failed."""
+    folder = WORK / f"eeg_{corner}" / "spec" / "eeg_cutoff"
+    samples, failed = [], []
+    for sample in sorted(folder.glob(f"{corner}_sample_*")):
+        found = figures(sample)
+        if "fc_hz" in found:
+            samples.append(found)
+        else:
+            failed.append(sample.name)
+    return samples, failed
+
+
 def table_of(found, keys=None):
     keys = keys or sorted(found)
     return rst_table(("figure", "value"), [(key, f"{found[key]:.4g}" if isinstance(found[key], float) else
@@ -194,12 +204,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--only", nargs="+", default=["model", "codes", "ecg", "thd", "noise", "check", "tempco"],
                         choices=["model", "codes", "ecg", "thd", "noise", "check", "tempco", "trim", "histogram",
-                                 "spread", "thd-fs"])
+                                 "spread", "thd-fs", "eeg"])
     parser.add_argument("--jobs", type=int, default=3)
-    parser.add_argument("--reuse", action="store_true", help="read the last runs again, run nothing")
     args = parser.parse_args()
-    global REUSE
-    REUSE = args.reuse
     WORK.mkdir(parents=True, exist_ok=True)
     PLOTS.mkdir(parents=True, exist_ok=True)
     if not DOCUMENT.is_file():
@@ -333,6 +340,33 @@ def main():
         else:
             lines += [f"No sample printed dc_gain_db (folder {folder.parent})."]
         put(REVIEW, "DC-gain spread over 200 samples", lines + [""])
+
+    # Take the EEG cutoff over 20 seeds at each corner (the row eeg_fc_mc, too long for CI)
+    if "eeg" in wanted:
+        with ThreadPoolExecutor(len(CORNERS)) as pool:
+            list(pool.map(lambda corner: run(CONFIG, "eeg_cutoff", corner, WORK / f"eeg_{corner}", samples=EEG_SAMPLES,
+                                             jobs=max(1, args.jobs // len(CORNERS))), CORNERS))
+        rows, verdicts = [], []
+        for corner in CORNERS:
+            samples, failed = eeg_cutoffs(corner)
+            values = np.array([sample["fc_hz"] for sample in samples])
+            codes = [int(sample["code"]) for sample in samples]
+            rows.append((corner, len(samples), len(failed),
+                         *((f"{values.min():.2f}", f"{values.max():.2f}", f"{values.mean():.2f}",
+                            f"{np.std(values, ddof=1):.3f}") if values.size > 1 else ("-",) * 4),
+                         f"{min(codes)} to {max(codes)}" if codes else "-",
+                         sum(int(sample.get("out_of_range", 0)) for sample in samples)))
+            log = (WORK / f"eeg_{corner}.log").read_text()
+            verdicts += [line.strip() for line in log.splitlines() if line.startswith("row eeg_fc_mc")]
+        lines = ["EEG cutoff over mismatch", "------------------------", "",
+                 f"``signoff sim {CONFIG} eeg_cutoff --corner CORNER --samples {EEG_SAMPLES}``, transistors "
+                 "with the extracted OTA: the ECG production trim at 27 C, then the EEG cutoff at 27 C at that "
+                 "code, fixed seeds (the project row eeg_fc_mc, 48 to 52 Hz, which CI cannot afford).", ""]
+        lines += rst_table(("corner", "samples", "failed", "lowest (Hz)", "highest (Hz)", "mean (Hz)", "sigma (Hz)",
+                            "codes", "out of range"), rows)
+        lines += ["", "signoff's verdict of the row at each corner:", ""]
+        lines += [f"- ``{line}``" for line in verdicts or ["no row line printed"]]
+        put(DOCUMENT, "EEG cutoff over mismatch", lines + [""])
 
     # Take THD at the fs crossing (design review R5.3)
     if "thd-fs" in wanted:

@@ -368,3 +368,13 @@ def test_bench_eeg_sweeps_once_at_27_c(monkeypatch):
     figures, sweeps = fake_eeg_bench(monkeypatch, 27.0, (0.01, 0.02))
     assert sweeps == [(12, None)]
     assert figures["fc_hz"] == figures["fc_corner_hz"]
+
+
+def test_bench_eeg_cutoff_reads_one_sweep_at_27_c(monkeypatch):
+    fake_eeg_bench(monkeypatch, 0.0, (0.01, 0.02))
+    sweeps = []
+    monkeypatch.setattr(bench, "eeg_sweep", lambda corner, code, temp, name: sweeps.append((code, temp)) or {
+        "fc_hz": 50.4, "peaking_db": 0.1, "dc_gain_db": -6.02})
+    figures = bench.bench_eeg_cutoff(SimpleNamespace(vdd=1.1, temp=0.0))
+    assert sweeps == [(12, bench.TRIM_TEMP)]
+    assert figures == {"fc_hz": 50.4, "code": 12, "out_of_range": 1, "fc_ecg_hz": 150.3}

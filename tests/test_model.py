@@ -1,12 +1,18 @@
 # Model fit tests
 
 import math
+import subprocess
+from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ibf import model
+from ibf import measure, model
 from ibf.model import ModelFitError
+from ibf.waveform import read_table
+
+MODEL_SOURCE = Path(__file__).resolve().parent.parent / "model" / "ibf_filter.va"
 
 # A synthetic OTA with known parameters
 GM = 24.3e-9
@@ -176,20 +182,124 @@ def test_temperature_law_refuses_close_temperatures():
         model.temperature_law([27, 30], [1.0, 1.1])
 
 
+# The EEG range of the synthetic OTA: current over 3.2, gm / I up 7 %
+KI, KGM, KGOUT, KFP, KSW, KKF = 1 / 3.2, 1.07, 0.96, 1.12, 0.9, 1.05
+CURRENT = 3.2e-9
+
+
+def ranges():
+    """The synthetic OTA's quantities in ECG and in EEG."""
+    ecg = {"current": CURRENT, "gm": GM, "gout": GOUT, "fp": FP, "sw": SW, "kf": KF}
+    eeg = {"current": CURRENT * KI, "gm": GM * KI * KGM, "gout": GOUT * KI * KGOUT, "fp": FP * KI * KFP,
+           "sw": SW * KSW / KI, "kf": KF * KKF}
+    return ecg, eeg
+
+
+def parameters():
+    return model.Parameters(gm16=GM, c0=C0, tc_gm=1e-4, gout16=GOUT, tc_gout=0, fp16=FP, tc_fp=0, vl=VL, m=M,
+                            cin_d=CIN_D, cin_p=CIN_P, cin_n=CIN_N, cout=COUT, c1=27e-12, c2=54e-12, c3=27e-12,
+                            sw16=SW, kf=KF, ki_eeg=KI, kgm_eeg=KGM, kgout_eeg=KGOUT, kfp_eeg=KFP, ksw_eeg=KSW,
+                            kkf_eeg=KKF)
+
+
+def test_range_factors_recovered():
+    factors = model.range_factors(*ranges())
+    expected = {"ki_eeg": KI, "kgm_eeg": KGM, "kgout_eeg": KGOUT, "kfp_eeg": KFP, "ksw_eeg": KSW, "kkf_eeg": KKF}
+    assert set(factors) == set(expected)
+    for name, value in expected.items():
+        assert factors[name] == pytest.approx(value, rel=1e-9), name
+
+
+def test_range_factors_from_the_fitted_sweeps():
+    # Fit gm, pole and noise in each range from sweeps, then the factors
+    f = sweep()
+    noise_f = np.geomspace(0.1, 2000, 44)
+    fitted = []
+    for quantities in ranges():
+        gm, fp, _ = model.transconductance(f, gm_response(f, quantities["gm"], quantities["fp"]),
+                                           gm_response(f, quantities["gm"], quantities["fp"]))
+        sw, kf, _ = model.noise(noise_f, np.sqrt(quantities["sw"] + quantities["kf"] / noise_f))
+        fitted.append({"current": quantities["current"], "gm": gm, "gout": quantities["gout"], "fp": fp,
+                       "sw": sw, "kf": kf})
+    factors = model.range_factors(*fitted)
+    assert factors["ki_eeg"] == pytest.approx(KI, rel=1e-9)
+    assert factors["kgm_eeg"] == pytest.approx(KGM, rel=1e-6)
+    assert factors["kfp_eeg"] == pytest.approx(KFP, rel=0.02)
+    assert factors["ksw_eeg"] == pytest.approx(KSW, rel=0.02)
+    assert factors["kkf_eeg"] == pytest.approx(KKF, rel=0.02)
+
+
+def test_range_factors_refuse_a_range_that_did_not_switch():
+    ecg, eeg = ranges()
+    with pytest.raises(ModelFitError, match="did not switch"):
+        model.range_factors(ecg, dict(ecg))
+    with pytest.raises(ModelFitError, match="did not switch"):
+        model.range_factors(eeg, ecg)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda eeg: eeg.pop("gout"), "EEG run lacks gout"),
+    (lambda eeg: eeg.update(sw=float("nan")), "not a positive number"),
+    (lambda eeg: eeg.update(fp=-1.0), "not a positive number"),
+    (lambda eeg: eeg.update(kf="1e-12x"), "not a number"),
+    (lambda eeg: eeg.update(gm=GM), "one range factor cannot stand for it"),
+])
+def test_range_factors_refuse_garbled_runs(change, message):
+    ecg, eeg = ranges()
+    change(eeg)
+    with pytest.raises(ModelFitError, match=message):
+        model.range_factors(ecg, eeg)
+
+
 def test_card_names_every_parameter():
-    parameters = model.Parameters(gm16=GM, c0=C0, tc_gm=1e-4, gout16=GOUT, tc_gout=0, fp16=FP, tc_fp=0, vl=VL,
-                                  m=M, cin_d=CIN_D, cin_p=CIN_P, cin_n=CIN_N, cout=COUT, c1=27e-12, c2=54e-12,
-                                  c3=27e-12, sw16=SW, kf=KF)
-    card = parameters.card("ibfm")
+    card = parameters().card("ibfm")
     assert card.startswith(".model ibfm ibf_filter ")
-    for name in ("gm16", "c0", "tc_gm", "fp16", "vl", "m", "cin_d", "c2", "sw16", "kf", "tref"):
+    for name in ("gm16", "c0", "tc_gm", "fp16", "vl", "m", "cin_d", "c2", "sw16", "kf", "tref", "ki_eeg",
+                 "kgm_eeg", "kgout_eeg", "kfp_eeg", "ksw_eeg", "kkf_eeg"):
         assert f" {name}=" in card
 
 
 def test_card_reads_back():
-    parameters = model.Parameters(gm16=GM, c0=C0, tc_gm=1e-4, gout16=GOUT, tc_gout=0, fp16=FP, tc_fp=0, vl=VL,
-                                  m=M, cin_d=CIN_D, cin_p=CIN_P, cin_n=CIN_N, cout=COUT, c1=27e-12, c2=54e-12,
-                                  c3=27e-12, sw16=SW, kf=KF)
-    assert model.Parameters.from_card(parameters.card()) == parameters
+    assert model.Parameters.from_card(parameters().card()) == parameters()
     with pytest.raises(ModelFitError, match="lacks"):
-        model.Parameters.from_card(parameters.card().replace(" kf=", " kq="))
+        model.Parameters.from_card(parameters().card().replace(" kf=", " kq="))
+    with pytest.raises(ModelFitError, match="ki_eeg"):
+        model.Parameters.from_card(parameters().card().replace(" ki_eeg=0.3125", ""))
+
+
+@pytest.fixture(scope="module")
+def compiled(tmp_path_factory):
+    """The Verilog-A model compiled by OpenVAF into a folder of the tests' own."""
+    folder = tmp_path_factory.mktemp("osdi")
+    result = subprocess.run(["openvaf", str(MODEL_SOURCE), "-o", str(folder / "ibf_filter.osdi")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "ibf_filter.osdi"
+
+
+def run_model(osdi, parameters, ranges, folder):
+    """An ngspice AC sweep of the compiled model at code 16 in each range asked for; returns its messages."""
+    lines = ["* ibf_filter in both ranges", parameters.card(), "Vsig vin 0 0.45 ac 1", "Vcm vcm 0 0.45"]
+    for index, eeg in enumerate(ranges):
+        lines.append(f"N{index} vin out{index} vcm ibfm code=16 eeg={eeg}")
+    lines += [".control", f"pre_osdi {osdi}", "set wr_singlescale", "set wr_vecnames", "ac dec 200 1 2k"]
+    lines += [f"let g{index} = abs(v(out{index}))" for index in range(len(ranges))]
+    lines += ["wrdata cutoffs.txt " + " ".join(f"g{index}" for index in range(len(ranges))), ".endc", ".end", ""]
+    (folder / "ranges.sp").write_text("\n".join(lines))
+    result = subprocess.run(["ngspice", "-b", "ranges.sp"], cwd=folder, capture_output=True, text=True)
+    return result.stdout + result.stderr
+
+
+def test_compiled_model_divides_the_cutoff_by_the_range(compiled, tmp_path):
+    # Without excess phase or OTA capacitances the cutoff is gm / (2 pi C) in each range
+    ideal = replace(parameters(), fp16=1e9, gout16=0.0, cin_d=0.0, cin_p=0.0, cin_n=0.0, cout=0.0)
+    run_model(compiled, ideal, (0, 1), tmp_path)
+    table = read_table(tmp_path / "cutoffs.txt")
+    ecg, eeg = (measure.cutoff_hz(table["frequency"].real, np.abs(table[name])) for name in ("g0", "g1"))
+    assert ecg == pytest.approx(GM / (2 * math.pi * 27e-12), rel=1e-3)
+    assert eeg / ecg == pytest.approx(KI * KGM, rel=1e-3)
+
+
+def test_compiled_model_refuses_a_third_range(compiled, tmp_path):
+    log = run_model(compiled, parameters(), (2,), tmp_path)
+    assert "Parameter eeg is out of bounds" in log

@@ -2,8 +2,10 @@
 
 illbeatfilter is a trimmable 150 Hz third-order Butterworth gm-C low-pass filter for SKY130. It sits
 between the ECG preamplifier and the ADC of a wearable patch, where it rejects interference and
-serves as the anti-alias stage. At typical it rejects a 300 Hz tone by 19 dB against 10 Hz and
-draws 27 nW from 1.2 V (four extracted OTAs, from the sign-off run below).
+serves as the anti-alias stage. At typical it rejects a 300 Hz tone by RESULT_REJECTION dB against 10 Hz and
+draws RESULT_POWER nW from 1.2 V (four extracted OTAs, from the sign-off run below). A second range, set by
+the pin eeg, moves the cutoff to 50 Hz for EEG at a third of the current (RESULT_POWER_EEG nW), with the
+same trim code.
 
 Every integrator is a gate-driven current-mirror OTA with self-cascode mirrors. Current sinks at
 a ratio m = 0.5 of the input-device current shunt the load diodes, so each output branch runs at
@@ -21,12 +23,16 @@ the Butterworth shape, which a cutoff trim could not restore.
                   |                       |
                   +--<-- [B] --<----------+   B: -gm V2 into V1 (+ at vcm, - at V2)
 
- iref -> ibf_trim_dac (b[4:0], pd) -- I(code) -> ibf_bias (pd) -- vbp -> tails and shunt sinks of A to D
+ iref -> ibf_trim_dac (b[4:0], pd) -- I(code) -> ibf_bias (pd, eeg) -- vbp -> tails of A to D
+                                                                 \-- vbn -> shunt sinks of A to D
 ```
 
 The node equations give H(s) = 0.5 / (s^3 + 2 s^2 + 2 s + 1) with s normalised to gm/C: a DC gain
 of exactly 0.5 (-6.02 dB) set by gm(A)/(gm(A) + gm(B)), and fc = gm/(2 pi C). C is 27 pF and gm
-is 24 nS at It = 2.1 nA.
+is 24 nS at It = 2.1 nA. The bias block holds one shunt branch for all four OTAs: a PMOS source
+equal to a tail feeds four NMOS diodes, whose gate line vbn drives one shunt sink per side in
+each OTA, so m = 0.5 by count. With eeg high, two more composites join the bias master and every
+OTA current falls by about 3.2 at the same code, which moves the cutoff to 50 Hz.
 
 ## Results
 
@@ -75,9 +81,10 @@ Verilog-A model fitted there, from the model bench runs of `make records` (doc/r
 
 ![The drawn OTA, from build/layout/ibf_ota.gds](doc/plots/ibf_ota_layout.png)
 
-The OTA is drawn by layout/ibf_ota.py (88 x 107 um): the input pair as four 5/10 fingers in
-common centroid with dummies, in its own n-well on the tail; each mirror pair as a row whose
-segments alternate between its units; the tails and shunt-bias sources as single strips.
+The OTA is drawn by layout/ibf_ota.py (87 x 57 um): the input pair as four 5/10 fingers in
+common centroid with dummies, in its own n-well on the tail; each mirror pair (M5/M6, M7/M9,
+M8/M10, M11/M12) as a row whose series segments run A B B A, so that a gradient along the row
+cancels; the three tail composites as single strips. Its shunt bias comes from ibf_bias on vbn.
 
 ## Quick start
 
@@ -94,14 +101,16 @@ fresh virtual environment. From the project's root:
 | `make filter` | draws the OTA, then runs the whole filter at typical with four extracted OTAs (AC response, production trim, the 10 Hz + 300 Hz function test) and prints its figures |
 | `make test` | runs the unit tests of the measurement code |
 
-`make build` rebuilds the generated netlists, the OTA's layout (build/layout/ibf_ota.gds), the
+`make build` rebuilds the generated netlists (the bias block, the DAC and the capacitor arrays), the OTA's layout (build/layout/ibf_ota.gds), the
 compiled Verilog-A model (build/model/ibf_filter.osdi) and the gm/ID tables, and `make signoff`
 runs the whole sign-off of the filter. The datasheet is doc/datasheet.rst, and the guide for a
 production tester is doc/production_trim.rst. Runs that are made once,
 outside CI, and recorded in doc/review_runs.rst: `make review` repeats the runs of the design
 review (about 50 minutes with five simulations side by side), `make crossings` runs each block's
-shortest bench at the crossings of the corners (about 10 minutes), and `make layout-review`
-compares the OTA's schematic with its extraction and reports the DC-gain spread over mismatch.
+shortest bench at the crossings of the corners in both ranges (about 40 minutes), `make
+layout-review` compares the OTA's schematic with its extraction and reports the DC-gain spread
+over mismatch, and `make shunt-spread` records (1 - m) and the OTA gain over 60 seeds at tt and
+ff_hot. Every one of these runs simulates anew; none reads an earlier run back.
 `make records` runs the model bench at the three corners and the long records on the model (all
 32 codes, an ECG-like record with a 300 Hz interferer, THD against amplitude, the noise density,
 the model against temperature and fitted at tt against the corners), about 20 minutes; `make
@@ -123,6 +132,7 @@ prints `signoff/pending`.
 | iref | in | sinks 0.7 nA at 27 C | PTAT reference, Iref0 T / 300.15 K; not counted in supply power |
 | b4 to b0 | in | 0 or vdd | trim code, static |
 | pd | in | 0 or vdd | 1 = power-down: vdd currents cut, V1 to V3 held at vcm |
+| eeg | in | 0 or vdd | range: 0 = ECG (150 Hz), 1 = EEG (50 Hz), with the same trim code |
 | vdd, vss | supply | 1.1 to 1.3 V, 0 | one supply, 0 to 70 C |
 
 ## Trimming
@@ -137,7 +147,7 @@ output offset is not trimmed.
 
 | folder | contents |
 |---|---|
-| ip/ | one block a file: ibf_ota, ibf_bias and ibf_filter by hand; ibf_trim_dac and ibf_caps typed out by the generators beside them |
+| ip/ | one block a file: ibf_ota and ibf_filter by hand; ibf_bias, ibf_trim_dac and ibf_caps typed out by the generators beside them |
 | layout/ | the OTA's layout script (gdstk) and the script that draws its picture from the GDS |
 | model/ | the Verilog-A model of the filter (OpenVAF) |
 | benches/ | plain ngspice decks of the sign-off benches |
@@ -145,7 +155,7 @@ output offset is not trimmed.
 | signoff/ | the sign-off configurations (the filter, and the drawn OTA on its own), the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` |
 | records/ | the configuration of the long records, run by `make records` |
-| scripts/ | the review, crossing, layout-review and record runs, the datasheet's specification table |
+| scripts/ | the review, crossing, layout-review, shunt-spread and record runs, the datasheet's specification table |
 | doc/ | design review, review runs, notes on design failures, plots |
 | tests/ | unit tests; tests/cases holds the inputs the project writes itself, tests/faults the planted faults |
 

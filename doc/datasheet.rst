@@ -64,6 +64,10 @@ Pins
      - in
      - 0 or vdd
      - vdd = power-down: the supply current is cut and V1 to V3 are held at vcm
+   * - eeg
+     - in
+     - 0 or vdd
+     - range: 0 = ECG (150 Hz), vdd = EEG (50 Hz) at the same trim code; change it at any time
    * - vdd, vss
      - supply
      - 1.1 to 1.3 V, 0 V
@@ -78,13 +82,28 @@ The node equations, from vcm, are
 
 which give H(s) = 0.5 / (s^3 + 2 s^2 + 2 s + 1) with s normalised to gm/C: a DC gain of
 exactly 0.5 (-6.02 dB), set by two equal OTAs, and fc = gm / (2 pi C). gm follows the tail
-current It = 3 I(code), and I(code) = Iref (46.5 + code) / 62. At 10 Hz the OTAs A and B see
+current It, which is 3 I(code) in ECG, and I(code) = Iref (46.5 + code) / 62. One shunt branch in
+the bias block sets the shunt sinks of all four OTAs at It/4 through their gate line vbn. At 10 Hz the OTAs A and B see
 about half of vin, and their transfer is linear up to the kink near 45 to 54 mV where a load
 branch empties; this sets the input range.
 
 The signal rides on vcm = 0.45 V at every corner. The output is a high-impedance integrator node
 (about 1/gm = 42 MOhm): buffer it before a sampling ADC, and count your buffer's input capacitance
 in the 0.5 pF the filter was trimmed with, since it adds to C3.
+
+The EEG range
+~~~~~~~~~~~~~
+
+With eeg at vdd two more composites join the bias master, every OTA current falls by about 3.2
+at the same code, and the cutoff falls by 3.0, to 50 Hz for EEG sampled at 250 samples/s. You
+trim in ECG only: the EEG cutoff of a die trimmed to 150 Hz reads EEG_FC at 27 C over the corners
+(*sign-off* project row eeg_fc) and EEG_SEEDS over 20 seeds at each corner (*records*, section EEG
+cutoff over mismatch). Peaking, DC gain, OTA gain and noise keep their ECG values (see
+Specification). The filter draws EEG_POWER nW at typical in EEG against ECG_POWER nW in ECG
+(*sign-off* rows power_eeg and power). After eeg changes, the output reaches its response in the
+new range within 1 mV in EEG_SETTLE ms at worst, with a 20 Hz, 30 mV tone at the input (*sign-off*
+project row eeg_settle); most of it is the filter's own transient, since vbp moves by only
+n UT ln 3.2.
 
 Power-down
 ~~~~~~~~~~
@@ -157,7 +176,7 @@ bias master's ratio), and gm, g_out, the pole and the noise follow it, each with
 its own (``kgm_eeg`` and the others, all fitted from the OTA run in EEG at the corner; gm/I, for
 example, rises by 6 to 8 %). The parameters below are the model bench's fit at tt::
 
-    .model ibfm ibf_filter gm16=2.4274626e-08 c0=46.507748 tc_gm=0.00091664047 ... ki_eeg=0.3160 kgm_eeg=1.0703 ...
+    .model ibfm ibf_filter gm16=2.4122371e-08 c0=46.510348 tc_gm=0.001100273 ... ki_eeg=0.31604134 kgm_eeg=1.0702564 ...
     N1 vin vout vcm ibfm code=15 eeg=0
 
 In ngspice a card fitted before the EEG range, without ``ki_eeg`` and its factors, takes their
@@ -182,9 +201,9 @@ Response at the three corners
 
 Trimmed response at each corner's own temperature: transistors with the extracted OTA (solid)
 and the model fitted at that corner (dashed), from the model bench at tt, ss_cold and ff_hot
-(*records*, section Model bench at the corners). The codes are 15, 23 and 7, and the cutoffs
-150.5, 145.1 and 154.5 Hz: the trim is made at 27 C, so at 0 C and 70 C the cutoff moves by the
-filter's drift (at most 4.1 %, *sign-off* row fc_tempco).
+(*records*, section Model bench at the corners). The codes are 15, 23 and 8, and the cutoffs
+149.8, 143.6 and 157.4 Hz: the trim is made at 27 C, so at 0 C and 70 C the cutoff moves by the
+filter's drift (at most TEMPCO %, *sign-off* row fc_tempco).
 
 Response to 100 kHz
 ~~~~~~~~~~~~~~~~~~~
@@ -193,8 +212,8 @@ Response to 100 kHz
 
 At tt, code 16, transistors with the extracted OTA and the model fitted at tt (*records*,
 section Output noise density). The OTAs' excess phase makes the stopband fall faster than a
-Butterworth's up to about 1 kHz (-53.7 dB re DC at 1 kHz); the OTA input capacitances that
-couple the nodes set a notch near 13 kHz and a floor of -93.9 dB above 10 kHz (model: -90.3 dB).
+Butterworth's up to about 1 kHz (-53.9 dB re DC at 1 kHz); the OTA input capacitances that
+couple the nodes set a notch near 13 kHz and a floor of -93.5 dB above 10 kHz (model: -90.3 dB).
 
 Cutoff against code
 ~~~~~~~~~~~~~~~~~~~
@@ -202,9 +221,9 @@ Cutoff against code
 .. image:: plots/fc_vs_code.png
 
 At tt and 27 C: all 32 codes on the model fitted at tt, with transistor points (extracted OTA)
-at codes 0, 16 and 31 (*records*, section Cutoff against code). The steps are 1.59 to 1.63 % of
-the cutoff. The transistors span 115.7 to 186.9 Hz; the model, which scales gm with the DAC
-current, reads 2.0 % low at code 0 and 1.2 % high at code 31.
+at codes 0, 16 and 31 (*records*, section Cutoff against code). The steps are 1.60 to 1.63 % of
+the cutoff. The transistors span 115.1 to 186.5 Hz; the model, which scales gm with the DAC
+current, reads 1.8 % low at code 0 and 1.0 % high at code 31.
 
 Trimmed code over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -214,7 +233,10 @@ Trimmed code over mismatch
 The code the production trim chooses at 27 C over 300 mismatch samples at ss_cold and at
 ff_hot, transistors with the extracted OTA (*records*, section Trimmed code over mismatch):
 codes 17 to 27 at ss_cold and 3 to 11 at ff_hot, no sample at code 0 or 31, every sample
-trimmed to 148.6 to 151.4 Hz.
+trimmed to 148.6 to 151.4 Hz. These runs were made on the design before the shared shunt bias
+and the EEG range, and were not made again: the 20-seed EEG record of this design trims to codes
+21 to 28 at ss_cold, 13 to 19 at tt and 6 to 12 at ff_hot (*records*, section EEG cutoff over
+mismatch), one code above the old runs' at ss_cold and ff_hot.
 
 THD against amplitude
 ~~~~~~~~~~~~~~~~~~~~~
@@ -222,9 +244,9 @@ THD against amplitude
 .. image:: plots/thd_vs_amplitude.png
 
 A 10 Hz tone at code 16, tt, on the model fitted at tt and on transistors with the extracted OTA
-(*records*, section THD against amplitude). THD reaches 1 % at 118 mV on transistors and 117 mV
-on the model; it is 0.026 % at 30 mV and 0.63 % at 100 mV on transistors. At the fs 1.3 V 70 C
-crossing, where the input pair has the least headroom, 30 mV reads 0.48 % (*Design review runs*,
+(*records*, section THD against amplitude). THD reaches 1 % at 119 mV on transistors and on the
+model; it is 0.026 % at 30 mV and 0.62 % at 100 mV on transistors. At the fs 1.3 V 70 C
+crossing, where the input pair has the least headroom, 30 mV reads 0.43 % (*Design review runs*,
 section THD at the fs crossing).
 
 Output noise density
@@ -233,13 +255,13 @@ Output noise density
 .. image:: plots/noise_density.png
 
 At tt, code 16: transistor .noise with the extracted OTA and the model fitted at tt (*records*,
-section Output noise density). Integrated from 0.5 to 150 Hz the output carries 22.35 uVrms
-(model: 21.97 uVrms), 44.7 uVrms referred to the input. The model bench takes the dynamic range
+section Output noise density). Integrated from 0.5 to 150 Hz the output carries 22.38 uVrms
+(model: 22.32 uVrms), 44.8 uVrms referred to the input. The model bench takes the dynamic range
 on the model at the trimmed code: the rms input amplitude at 1 % THD over the model's output
-noise referred to the input. It reads 64.9 dB at tt (1 % THD at 110.7 mV, code 15), 64.9 dB at
-ss_cold (99.0 mV, code 23) and 64.4 dB at ff_hot (118.9 mV, code 7), against the 55 dB of the
-stretch row dynamic_range (*sign-off*). The bench's THD sweep is finer near 1 % than the record's,
-which puts 1 % at 117 mV at code 16.
+noise referred to the input. It reads 64.9 dB at tt (1 % THD at 111.7 mV, code 15), 64.7 dB at
+ss_cold (98.8 mV, code 23) and 64.4 dB at ff_hot (119.1 mV, code 8) in the model bench runs of
+*records*, against the 55 dB of the stretch row dynamic_range (*sign-off*). The bench's THD sweep
+is finer near 1 % than the record's, which puts 1 % at 119 mV at code 16.
 
 ECG-like record
 ~~~~~~~~~~~~~~~
@@ -248,9 +270,9 @@ ECG-like record
 
 Five beats of an ECG-like record at 75 beats a minute (Gaussian P, Q, R, S and T waves, R =
 30 mV) with a 3 mV 300 Hz interferer, through the model fitted at tt and trimmed on the model
-(code 15) (*records*, section ECG-like record). The interferer leaves the output at 166 uV,
-19.1 dB below the passband gain; the output differs from the clean record through an ideal
-150 Hz Butterworth of the same DC gain by 119 uVrms, 0.8 % of its R wave, nearly all of it the
+(code 15) (*records*, section ECG-like record). The interferer leaves the output at 163 uV,
+19.3 dB below the passband gain; the output differs from the clean record through an ideal
+150 Hz Butterworth of the same DC gain by 117 uVrms, 0.8 % of its R wave, nearly all of it the
 interferer's residue. The R wave reads 15.13 mV against the ideal's 14.99 mV.
 
 Layout of the OTA
@@ -282,24 +304,32 @@ fitted at tt and at the corner, Model against temperature):
      - ss_cold
      - ff_hot
    * - cutoff error, fitted at the corner
-     - 0.28 %
-     - 0.62 %
-     - 0.97 %
+     - 0.27 %
+     - 0.56 %
+     - 0.67 %
    * - 300 Hz gain error, fitted at the corner
-     - -0.09 dB
-     - +0.16 dB
-     - -0.30 dB
+     - -0.10 dB
+     - +0.13 dB
+     - -0.22 dB
+   * - EEG cutoff error at the ECG code, fitted at the corner
+     - 0.19 %
+     - 0.55 %
+     - 0.70 %
+   * - EEG gain error at 100 Hz, fitted at the corner
+     - -0.08 dB
+     - +0.13 dB
+     - -0.23 dB
    * - cutoff error, fitted at tt
-     - 0.28 %
-     - 13.9 %
-     - 12.1 %
+     - 0.27 %
+     - 14.0 %
+     - 11.8 %
    * - output noise 0.5 to 150 Hz, model
-     - 22.2 uVrms
-     - 20.0 uVrms
+     - 22.5 uVrms
+     - 20.4 uVrms
      - 25.3 uVrms
 
-One fit at tt (27 and 70 C) reads the trimmed cutoff within 1.01 % at 0 C, 0.28 % at 27 C and
-0.29 % at 70 C. Fit the model at the corner you simulate: the capacitor corner alone moves the
+One fit at tt (27 and 70 C) reads the trimmed cutoff within 1.25 % at 0 C, 0.27 % at 27 C and
+0.28 % at 70 C. Fit the model at the corner you simulate: the capacitor corner alone moves the
 cutoff by 11 %.
 
 The model has no offset, no supply or common-mode dependence, no power-down and no start-up; it

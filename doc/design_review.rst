@@ -191,7 +191,8 @@ both write their sections of doc/review_runs.rst and simulate the extracted OTA.
        (3 sigma) budget.
      - *layout review*: filter_ac dc_gain_db over 20 seeds with extracted OTAs: sigma 0.167 dB
        (3 sigma 0.501 dB) at tt, just over the budget, and 0.151 dB (0.453 dB) at ff_hot;
-       every sample lies within the row's -6.5 to -5.5 dB. Listed in signoff/pending.
+       every sample lies within the row's -6.5 to -5.5 dB. Over 200 seeds see R5.1: within the
+       budget after the shared shunt bias.
    * - R4.4
      - Start-up can't meet the 20 ms budget: vbp carries about 23 pF in weak inversion and
        slews on 0.64 nA at 0 C.
@@ -254,7 +255,9 @@ binding row fails at a locked corner by that reading; three budget and crossing 
        mirror poles near 13 fc).
      - *layout review*: sigma 0.167 dB at tt and 0.151 dB at ff_hot over 20 seeds (R4.3).
        *records*: over 200 seeds at tt, sigma 0.178 dB (3 sigma 0.534 dB, over the budget), from
-       -6.429 to -5.530 dB, no sample outside the dc_gain row; listed in signoff/pending.
+       -6.429 to -5.530 dB, no sample outside the dc_gain row. After the shared shunt bias and the
+       EEG range the same record reads sigma 0.161 dB (3 sigma 0.484 dB, within the budget), from
+       -6.435 to -5.590 dB, no sample outside the row.
    * - R5.2
      - At ff_hot the MIM falls 11.5 % while the mirror-node capacitance hardly moves, so the
        mirror poles fall relative to the trimmed fc: about 2.3 degrees of phase error predicted
@@ -271,7 +274,8 @@ binding row fails at a locked corner by that reading; three budget and crossing 
      - Raise vcm or narrow the input range, if a run confirms it.
      - *crossings*: at fs 1.3 V 70 C filter_ac reads the pair at VSD 131 mV with every row met
        (D2). *records*: the thd bench at that crossing reads 0.48 % at 30 mV (0.042 % at 3 mV),
-       under the 1 % row but ten times the 0.047 % of the locked corners.
+       under the 1 % row but ten times the 0.047 % of the locked corners. After the shared shunt
+       bias the pair reads VSD 130 mV there and the same record 0.43 % (0.038 % at 3 mV).
 
 Fourth pass: the work beyond the specification
 ----------------------------------------------
@@ -355,7 +359,10 @@ column names the run that will cover them, and holds no result until it exists.
      - medium
      - A die out of range is a measured failure: the trim and model benches print their figures
        at the end code the search stopped at, with out_of_range = 1 beside them.
-     - RESULT_B1
+     - *fault run* (``signoff run signoff/illbeatfilter.toml --only faults``): c3_on_cap2 fails
+       model_fc at every corner, 22.5 to 23.9 %, ss_cold included; dac_b4_b3_crossed fails it at
+       12.96 % (tt) and ota_b_on_vss fails dc_gain at ss_cold (-5.18 dB). tests/test_trim.py
+       checks that the search reports the end code it stopped at. RESULT_B1_CI
    * - B2
      - The review and crossing runs replayed old results: scripts/review_runs.py read a run's
        figures back from build/ where a record existed, failed runs included, so ``make

@@ -373,6 +373,20 @@ def settle_time(time, value, release, band, what="the output"):
     return max(0.0, last - release)
 
 
+def checked_record(time, value, what):
+    """time and value as arrays, refusing a garbled record: unequal lengths, values that are not
+    numbers, or time that does not increase."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
+        raise BenchError(f"{what} record of {value.size} values against {time.size} times")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise BenchError(f"{what} record holds values that are not numbers")
+    if np.any(np.diff(time) <= 0):
+        raise BenchError(f"{what} record: time does not increase")
+    return time, value
+
+
 def vbp_settle_time(time, vbp, vdd, release, stop, share=VBP_SHARE):
     """Time from release until vbp stays within (1 - share) of its final level below vdd.
 
@@ -380,16 +394,9 @@ def vbp_settle_time(time, vbp, vdd, release, stop, share=VBP_SHARE):
     0 V in power-down, so the band is also (1 - share) of the step. The record must run to stop,
     since its last sample stands for the final level.
     """
-    time = np.asarray(time, dtype=float)
-    vbp = np.asarray(vbp, dtype=float)
+    time, vbp = checked_record(time, vbp, "vbp")
 
-    # Refuse a garbled or cut record
-    if time.ndim != 1 or time.shape != vbp.shape or time.size < 3:
-        raise BenchError(f"vbp record of {vbp.size} values against {time.size} times")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vbp))):
-        raise BenchError("vbp record holds values that are not numbers")
-    if np.any(np.diff(time) <= 0):
-        raise BenchError("vbp record: time does not increase")
+    # Refuse a cut record
     if time[-1] < stop * (1 - 1e-6) or time[0] > release:
         raise BenchError(f"vbp record runs from {time[0] * 1e3:g} to {time[-1] * 1e3:g} ms, "
                          f"not from before the release at {release * 1e3:g} ms to {stop * 1e3:g} ms")
@@ -490,18 +497,11 @@ def toggle_settling(time, vout, raise_s=EEG_RAISE_S, drop_s=EEG_DROP_S, stop_s=E
     within band of its settled response in the new range, which is the last tone period before the
     next edge (or the end of the record).
     """
-    time = np.asarray(time, dtype=float)
-    vout = np.asarray(vout, dtype=float)
+    time, vout = checked_record(time, vout, "toggle")
 
-    # Refuse a garbled or cut record
+    # Refuse a cut record
     if not 0 < raise_s < drop_s < stop_s:
         raise BenchError(f"edges at {raise_s:g} and {drop_s:g} s do not fall in order before {stop_s:g} s")
-    if time.ndim != 1 or time.shape != vout.shape or time.size < 3:
-        raise BenchError(f"toggle record of {vout.size} values against {time.size} times")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vout))):
-        raise BenchError("toggle record holds values that are not numbers")
-    if np.any(np.diff(time) <= 0):
-        raise BenchError("toggle record: time does not increase")
     if time[0] > 0 or time[-1] < stop_s * (1 - 1e-6):
         raise BenchError(f"toggle record runs from {time[0] * 1e3:g} to {time[-1] * 1e3:g} ms, "
                          f"not from 0 to {stop_s * 1e3:g} ms")

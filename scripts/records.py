@@ -6,6 +6,7 @@ import json
 import re
 import subprocess
 import sys
+import textwrap
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -160,30 +161,27 @@ def plot_corners(folders, path):
     finish(figure, axis, path, which="both", size=7)
 
 
-def trim_codes(corner):
-    """Trimmed codes of every sample of a 300-sample trim run."""
-    folder = WORK / f"trim_{corner}" / "spec" / "trim"
-    codes, failed = [], []
-    for sample in sorted(folder.glob(f"{corner}_temp_27_sample_*")):
-        found = figures(sample)
-        if "code" in found:
-            codes.append(int(found["code"]))
+def sample_figures(folder, pattern, key):
+    """The figures of every sample of a run that printed key, and the names of those that did not."""
+    found, failed = [], []
+    for sample in sorted(folder.glob(pattern)):
+        figures_of = figures(sample)
+        if key in figures_of:
+            found.append(figures_of)
         else:
             failed.append(sample.name)
-    return codes, failed
+    return found, failed
+
+
+def trim_codes(corner):
+    """Trimmed codes of every sample of a 300-sample trim run."""
+    found, failed = sample_figures(WORK / f"trim_{corner}" / "spec" / "trim", f"{corner}_temp_27_sample_*", "code")
+    return [int(sample["code"]) for sample in found], failed
 
 
 def eeg_cutoffs(corner):
     """EEG cutoffs, codes and out-of-range flags of every sample of an eeg_cutoff run, and the failed."""
-    folder = WORK / f"eeg_{corner}" / "spec" / "eeg_cutoff"
-    samples, failed = [], []
-    for sample in sorted(folder.glob(f"{corner}_sample_*")):
-        found = figures(sample)
-        if "fc_hz" in found:
-            samples.append(found)
-        else:
-            failed.append(sample.name)
-    return samples, failed
+    return sample_figures(WORK / f"eeg_{corner}" / "spec" / "eeg_cutoff", f"{corner}_sample_*", "fc_hz")
 
 
 def table_of(found, keys=None):
@@ -358,10 +356,11 @@ def main():
                          sum(int(sample.get("out_of_range", 0)) for sample in samples)))
             log = (WORK / f"eeg_{corner}.log").read_text()
             verdicts += [line.strip() for line in log.splitlines() if line.startswith("row eeg_fc_mc")]
-        lines = ["EEG cutoff over mismatch", "------------------------", "",
-                 f"``signoff sim {CONFIG} eeg_cutoff --corner CORNER --samples {EEG_SAMPLES}``, transistors "
-                 "with the extracted OTA: the ECG production trim at 27 C, then the EEG cutoff at 27 C at that "
-                 "code, fixed seeds (the project row eeg_fc_mc, 48 to 52 Hz, which CI cannot afford).", ""]
+        lines = ["EEG cutoff over mismatch", "------------------------", ""]
+        lines += textwrap.wrap(f"``signoff sim {CONFIG} eeg_cutoff --corner CORNER --samples {EEG_SAMPLES}``, "
+                               "transistors with the extracted OTA: the ECG production trim at 27 C, then the EEG "
+                               "cutoff at 27 C at that code, fixed seeds (the project row eeg_fc_mc, 48 to 52 Hz, "
+                               "which CI cannot afford).", 100) + [""]
         lines += rst_table(("corner", "samples", "failed", "lowest (Hz)", "highest (Hz)", "mean (Hz)", "sigma (Hz)",
                             "codes", "out of range"), rows)
         lines += ["", "signoff's verdict of the row at each corner:", ""]

@@ -107,15 +107,17 @@ runs the whole sign-off of the filter. The datasheet is doc/datasheet.rst, and t
 production tester is doc/production_trim.rst. Runs that are made once,
 outside CI, and recorded in doc/review_runs.rst: `make review` repeats the runs of the design
 review (about 50 minutes with five simulations side by side), `make crossings` runs each block's
-shortest bench at the crossings of the corners in both ranges (about 40 minutes), `make
+shortest bench at the crossings of the corners in both ranges (about 25 minutes), `make
 layout-review` compares the OTA's schematic with its extraction and reports the DC-gain spread
 over mismatch, and `make shunt-spread` records (1 - m) and the OTA gain over 60 seeds at tt and
 ff_hot. Every one of these runs simulates anew; none reads an earlier run back.
 `make records` runs the model bench at the three corners and the long records on the model (all
 32 codes, an ECG-like record with a 300 Hz interferer, THD against amplitude, the noise density,
-the model against temperature and fitted at tt against the corners), about 20 minutes; `make
-records-trim` trims 300 mismatch samples at ss_cold and at ff_hot on transistors (about two and a
-half hours on four cores). Both write doc/records.rst and the plots in doc/plots/.
+the model against temperature and fitted at tt against the corners), about 25 minutes; `make
+records-eeg` trims 20 mismatch samples at each corner and reads their EEG cutoff on transistors
+(the project row eeg_fc_mc, about 30 minutes on six cores, too long for CI); `make records-trim`
+trims 300 mismatch samples at ss_cold and at ff_hot on transistors (about two and a half hours
+on four cores). They write doc/records.rst and the plots in doc/plots/.
 
 Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`. CI (`.ci/run`) installs the Python
@@ -141,7 +143,7 @@ The DAC sets the OTA tail currents to I(code) = Iref (46.5 + code) / 62, from 0.
 to 1.25 Iref at code 31. You trim each die once at 27 C: `ibf.trim.search` measures the cutoff
 from the gain ratio of two tones (10 Hz and 150 Hz) at the codes it asks for, starting with codes
 0 and 31, reports a die out of range rather than clamping, and bisects to the nearest code. The
-output offset is not trimmed.
+output offset is not trimmed. You trim in ECG only: the same code gives 50 Hz in EEG.
 
 ## Layout of the project
 

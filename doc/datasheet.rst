@@ -4,14 +4,14 @@ illbeatfilter datasheet
 illbeatfilter is a 150 Hz third-order Butterworth low-pass filter for SKY130 that you trim once
 per die. It sits between the ECG preamplifier and the ADC of a wearable patch, where it rejects
 mains harmonics and other interference above the ECG band and serves as the anti-alias stage. It
-is a gm-C leapfrog of four OTAs on 27 pF, 54 pF and 27 pF MIM arrays, draws 26.6 nW from 1.2 V
+is a gm-C leapfrog of four OTAs on 27 pF, 54 pF and 27 pF MIM arrays, draws 18.8 nW from 1.2 V
 (*sign-off* row power), and a 5-bit code moves its cutoff over about ±25 % so that you can bring every die to
 150 Hz.
 
 Each OTA is a gate-driven current-mirror OTA with self-cascode mirrors whose load diodes are
 shunted by current sinks at a ratio m = 0.5 (T. Kulej, M. Kumngern and F. Khateb, "Nano-Power
 OTA-Based Low-Pass Filter for Ultra-Low-Energy Biomedical Signal Processing", section 2.1). The
-shunt raises the OTA's DC gain by 1/(1 - m) at the same gm, to 73.8 to 76.7 dB over the corners
+shunt raises the OTA's DC gain by 1/(1 - m) at the same gm, to 74.4 to 77.4 dB over the corners
 (*sign-off* row ota_gain), so
 the lossless integrators keep the Butterworth shape that a cutoff trim could not restore.
 
@@ -24,8 +24,12 @@ Every figure on this page names its source:
   from their extracted layout (capacitance only) and the DAC, bias block and capacitor arrays
   as schematics; corners tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C, caps high), ff_hot (1.3 V,
   70 C, caps low), 20 fixed mismatch seeds where a row asks for them.
-- *records*: ``make records`` and ``make records-trim`` (scripts/records.py), run once outside
-  CI and written to *Long records*; transistor points there also use the extracted OTA.
+- *records*: ``make records``, ``make records-eeg`` and ``make records-trim`` (scripts/records.py),
+  run once outside CI and written to *Long records*; transistor points there also use the
+  extracted OTA. They were made on the netlists just before the bias block's idle EEG legs were
+  rearranged for ngspice's operating-point search, a change that leaves every operating point
+  where it was (doc/notes, Bias: the idle EEG legs and ngspice's operating point); the 300-sample
+  trims come from the design before the shared shunt bias.
 - *model*: the Verilog-A model (model/ibf_filter.va), fitted at the corner named.
 
 Pins
@@ -96,12 +100,12 @@ The EEG range
 
 With eeg at vdd two more composites join the bias master, every OTA current falls by about 3.2
 at the same code, and the cutoff falls by 3.0, to 50 Hz for EEG sampled at 250 samples/s. You
-trim in ECG only: the EEG cutoff of a die trimmed to 150 Hz reads EEG_FC at 27 C over the corners
-(*sign-off* project row eeg_fc) and EEG_SEEDS over 20 seeds at each corner (*records*, section EEG
+trim in ECG only: the EEG cutoff of a die trimmed to 150 Hz reads 50.4 to 50.8 Hz at 27 C over the
+corners (*sign-off* project row eeg_fc) and 49.6 to 51.0 Hz over 20 seeds at each corner (*records*, section EEG
 cutoff over mismatch). Peaking, DC gain, OTA gain and noise keep their ECG values (see
-Specification). The filter draws EEG_POWER nW at typical in EEG against ECG_POWER nW in ECG
+Specification). The filter draws 6.7 nW at typical in EEG against 18.8 nW in ECG
 (*sign-off* rows power_eeg and power). After eeg changes, the output reaches its response in the
-new range within 1 mV in EEG_SETTLE ms at worst, with a 20 Hz, 30 mV tone at the input (*sign-off*
+new range within 1 mV in 8.3 ms at worst, with a 20 Hz, 30 mV tone at the input (*sign-off*
 project row eeg_settle); most of it is the filter's own transient, since vbp moves by only
 n UT ln 3.2.
 
@@ -110,8 +114,9 @@ Power-down
 
 With pd at vdd the bias master and the DAC are cut off, vbp is pulled to vdd, and three small
 NMOS clamps hold V1, V2 and vout at vcm. After you release pd the output settles within 1 mV in
-29.1 ms at worst (ss_cold, *sign-off* row startup); most of it is the slew of vbp, which carries
-about 23 pF of tail gates, on the bias current (vbp within 1 % in 26 ms, design review R4.4).
+24.6 ms at worst (ss_cold, *sign-off* row startup); most of it is the slew of vbp, which carries
+about 15 pF of PMOS gates in weak inversion, on the bias current (vbp within 1 % in 20.4 ms,
+startup bench in the same run, design review R4.4).
 
 Trimming
 --------
@@ -203,7 +208,7 @@ Trimmed response at each corner's own temperature: transistors with the extracte
 and the model fitted at that corner (dashed), from the model bench at tt, ss_cold and ff_hot
 (*records*, section Model bench at the corners). The codes are 15, 23 and 8, and the cutoffs
 149.8, 143.6 and 157.4 Hz: the trim is made at 27 C, so at 0 C and 70 C the cutoff moves by the
-filter's drift (at most TEMPCO %, *sign-off* row fc_tempco).
+filter's drift (at most 5.0 %, *sign-off* row fc_tempco).
 
 Response to 100 kHz
 ~~~~~~~~~~~~~~~~~~~

@@ -50,7 +50,8 @@ vcm = 0.45 V at every corner. At ff_hot the NMOS load diodes sit at 0.28 V and t
 near VSG = 0.08 V, so the pair keeps VSD = 0.25 V, and it stays above 5 UT (0.15 V at 70 C)
 only for vcm above about 0.35 V. At ss_cold the tail composite keeps VSD = 0.25 V at
 vcm = 0.45 V, and it would reach 5 UT (0.12 V at 0 C) near vcm = 0.58 V. The filter_ac bench prints these headroom figures at every corner
-(headroom_min_mv: 270 mV at tt, 253 mV at ss_cold, 187 mV at ff_hot).
+(headroom_min_mv in ECG: 270 mV at tt, 263 mV at ss_cold, 197 mV at ff_hot; in EEG 160 mV at ff_hot,
+sign-off run of CI).
 
 Composites
 ----------

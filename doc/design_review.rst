@@ -217,7 +217,7 @@ both write their sections of doc/review_runs.rst and simulate the extracted OTA.
      - Mended in ECG for the master and the fold diode: every composite on vbp now has W/L 1/40
        and the PMOS output mirror 1/92 (for the EEG range at ff_hot). The input pair, and in EEG
        the master and the fold diode, stay under 5 UT there; listed in signoff/pending.
-     - *crossings* (second run after the shared shunt bias and the EEG range): at fs 1.3 V 70 C
+     - *crossings* (third run, on the shared shunt bias and the EEG range): at fs 1.3 V 70 C
        the master reads 169 mV, the fold diode 172 mV and the pair 130 mV in ECG, and 104, 102
        and 126 mV in EEG; every row holds there (trimmed fc 150.6 Hz at code 17, EEG cutoff
        50.86 Hz, dc_gain -6.04 dB in EEG).
@@ -359,10 +359,13 @@ column names the run that will cover them, and holds no result until it exists.
      - medium
      - A die out of range is a measured failure: the trim and model benches print their figures
        at the end code the search stopped at, with out_of_range = 1 beside them.
-     - *fault run* (``signoff run signoff/illbeatfilter.toml --only faults``): c3_on_cap2 fails
+     - *fault runs* (``signoff run signoff/illbeatfilter.toml --only faults``, stopped once the three
+       faulted copies had run, before its own clean run): c3_on_cap2 fails
        model_fc at every corner, 22.5 to 23.9 %, ss_cold included; dac_b4_b3_crossed fails it at
        12.96 % (tt) and ota_b_on_vss fails dc_gain at ss_cold (-5.18 dB). tests/test_trim.py
-       checks that the search reports the end code it stopped at. RESULT_B1_CI
+       checks that the search reports the end code it stopped at. *sign-off*: in CI on a clean
+       clone the faults check passes 3 of 3, c3_on_cap2 among them, which has left
+       signoff/pending.
    * - B2
      - The review and crossing runs replayed old results: scripts/review_runs.py read a run's
        figures back from build/ where a record existed, failed runs included, so ``make
@@ -371,12 +374,14 @@ column names the run that will cover them, and holds no result until it exists.
      - medium
      - Every run simulates, with no read-back and no cache; ``review``, ``crossings``,
        ``shunt-spread`` and ``signoff`` in the Makefile depend on deps, layout and model.
-     - *crossings*, twice in this checkout, the first with no build/crossings folder: the first
+     - *crossings*, three times in this checkout, the first with no build/crossings folder: the first
        run simulated all 37 runs (58 CPU-minutes) and recorded one FAILED (the eeg bench at sf 1.1
-       V 0 C, a switch in the bias block, since mended: doc/notes/bias-switch-wells.md). After that
+       V 0 C, a switch in the bias block, since mended: doc/notes, Bias: the switches on vbp at sf
+       1.1 V 0 C). After that
        netlist change the second run simulated all 37 anew (63 CPU-minutes) and recorded 30 met, 7
        ran (dac, which no row reads) and none failed, with the new netlist's figures (the eeg bench
-       at sf 1.1 V 0 C reads 50.27 Hz).
+       at sf 1.1 V 0 C reads 50.27 Hz). After a later change of the bias block's idle EEG legs, a
+       third run simulated all 37 anew (44 CPU-minutes): 30 met, 7 ran, none failed.
    * - C1
      - An integer target T is too coarse for the code step: a b/(a + b) is about 72 cycles at code
        16, so one count of T is 1.4 % of the cutoff and its floor biases the target 0.7 % fast;

@@ -12,8 +12,8 @@ What is trimmed and why
 
 The cutoff is fc = gm / (2 pi C). The capacitors are MIM capacitors, and gm follows the OTA
 tail current. The untrimmed cutoff (code 16) therefore moves with the capacitor corner, the
-transistor corner and mismatch. In the sign-off run it was 1.8 % high at tt, 9.0 % low at
-ss_cold and 14.8 % high at ff_hot. The trim scales the tail currents through a 5-bit DAC:
+transistor corner and mismatch. In the sign-off run it was 1.4 % high at tt, 9.3 % low at
+ss_cold and 14.3 % high at ff_hot. The trim scales the tail currents through a 5-bit DAC:
 I(code) = Iref (46.5 + code) / 62. This runs from 0.75 Iref at code 0 to 1.25 Iref at code 31,
 in steps of 1/62 (1.6 % of mid-scale). The cutoff rises with the code. Near 150 Hz, one code
 moved fc by 1.5 % (ss_cold) to 2.0 % (ff_hot). The nearest code therefore lands within about
@@ -23,7 +23,7 @@ b4 (MSB) to b0 at 0 V or vdd.
 Setup
 -----
 
-Trim at 27 C. The trimmed cutoff then holds within 4.1 % over 0 to 70 C (*illbeatfilter*,
+Trim at 27 C. The trimmed cutoff then holds within 5.0 % over 0 to 70 C (*illbeatfilter*,
 section Results).
 
 .. list-table::
@@ -138,7 +138,7 @@ search directly; ``set_code``, ``settle`` and ``record`` stand for the tester's 
 Timing and test time
 --------------------
 
-The worst start-up is 29.1 ms, at ss_cold: this is the time from the release of pd until the
+The worst start-up is 24.6 ms, at ss_cold: this is the time from the release of pd until the
 output stays within 1 mV (*illbeatfilter*, section Results). It was simulated at code 16. Code
 0, where the search starts, runs 26 % less current. Wait 50 ms, the specification's start-up
 limit. A code change moves the bias too, and its transient was not simulated, so allow the same
@@ -201,9 +201,9 @@ the DAC and the bias, and each search ran at 27 C. The code 16 column is the ben
 =======  ======  =========  =========  =========  ====  =========  =======================
 corner   supply  code 0     code 31    code 16    code  fc         codes in order
 =======  ======  =========  =========  =========  ====  =========  =======================
-tt       1.2 V   113.46 Hz  195.73 Hz  152.77 Hz  15    150.54 Hz  0 31 15 7 11 13 14 16
-ss_cold  1.1 V   101.13 Hz  169.44 Hz  136.49 Hz  23    150.87 Hz  0 31 15 23 19 21 22 24
-ff_hot   1.3 V   128.62 Hz  241.11 Hz  172.21 Hz  7     148.72 Hz  0 31 15 7 11 9 8 6
+tt       1.2 V   112.68 Hz  195.71 Hz  152.13 Hz  15    149.82 Hz  0 31 15 23 19 17 16 14
+ss_cold  1.1 V   100.51 Hz  169.22 Hz  135.99 Hz  23    150.36 Hz  0 31 15 23 19 21 22 24
+ff_hot   1.3 V   127.70 Hz  243.04 Hz  171.51 Hz  8     150.70 Hz  0 31 15 7 11 9 8 6
 =======  ======  =========  =========  =========  ====  =========  =======================
 
 Over mismatch the chosen code spreads by a few codes about these: the 300-sample trim runs at

@@ -44,16 +44,17 @@ def bias():
         *inverter("INV", "pdb", "pd", 2),
         *inverter("INVE", "eegb", "eeg", 2),
         "",
-        "* vdd leg switches of the master composites: open in pd, and MB's and MC's open in ECG",
+        "* vdd leg switches of the master composites, open in pd",
         "* Every leg has the same three devices, so that the legs match in EEG, where each carries",
-        "* about I(code)/3. On at VSG = vdd they drop < 0.2 mV at 0.9 nA. An open 1/10 leaks tens of pA",
-        "* at ff_hot, which the composite below it passes to its drain pull-down, not to vbp.",
+        "* about I(code)/3; on at VSG = vdd they drop < 0.2 mV at 0.9 nA. MB and MC keep their vdd side",
+        "* in ECG too: cut there, their long stacks floated on picoamps and ngspice took 8 s to find",
+        "* an operating point.",
     ]
-    for leg, gate in (("a", "pd"), ("b", "eegb"), ("c", "eegb")):
+    for leg in "abc":
         lines += [
             mosfet(f"XSW{leg.upper()}1", f"sw{leg}1", "pd", "vdd", "vdd", PFET, 2, 4),
             mosfet(f"XSW{leg.upper()}2", f"sw{leg}2", "pd", f"sw{leg}1", "vdd", PFET, 2, 4),
-            mosfet(f"XSW{leg.upper()}3", f"ms{leg}", gate, f"sw{leg}2", "vdd", PFET, 1, 10),
+            mosfet(f"XSW{leg.upper()}3", f"ms{leg}", "pd", f"sw{leg}2", "vdd", PFET, 1, 10),
         ]
     lines += [
         "",
@@ -63,20 +64,26 @@ def bias():
         "XMB mbd vbp msb vdd ibf_bias_eeg",
         "XMC mcd vbp msc vdd ibf_bias_eeg",
         "",
-        "* drain switches into vbp: MA's closed outside pd, MB's and MC's only in EEG",
-        "* PMOS, so that a closed one sits at VSG = vbp; an NMOS there sat in weak inversion and dropped",
-        "* 0.29 V. Their n-well is vbp: at sf 1.1 V 0 C vbp falls to 0.52 V, and on a vdd well the body",
-        "* effect would leave them barely on. In ECG the pull-downs hold MB's and MC's drains low, so the",
-        "* open switch sits at VSG = -(vdd - vbp) and leaks < 1 pA into vbp at ff_hot.",
-        mosfet("XSDA", "mad", "pd", "vbp", "vbp", PFET, 1, 20),
-        mosfet("XSDB", "mbd", "eegb", "vbp", "vbp", PFET, 1, 20),
-        mosfet("XSDC", "mcd", "eegb", "vbp", "vbp", PFET, 1, 20),
+        "* drain switches into vbp, two in series: MA's closed outside pd, MB's and MC's only in EEG",
+        "* PMOS, so that a closed one sits at VSG near vbp; an NMOS there sat in weak inversion and",
+        "* dropped 0.29 V. In ECG an idle composite sits on, in triode at vdd, and the pull-down holds",
+        "* the middle node low: the first switch passes only its own leakage to vss, and the second sits",
+        "* at VSG = -(vdd - vbp), leaking < 1 pA into vbp at ff_hot. The first one's n-well is its",
+        "* composite's drain and the second one's vbp, so that neither has body bias when closed: at sf",
+        "* 1.1 V 0 C vbp falls to 0.52 V, where a vdd well left them barely on.",
+    ]
+    for leg, gate in (("a", "pd"), ("b", "eegb"), ("c", "eegb")):
+        lines += [
+            mosfet(f"XSD{leg.upper()}1", f"m{leg}d", gate, f"m{leg}m", f"m{leg}d", PFET, 1, 20),
+            mosfet(f"XSD{leg.upper()}2", f"m{leg}m", gate, "vbp", "vbp", PFET, 1, 20),
+        ]
+    lines += [
         "",
-        "* drain pull-downs of MB and MC in ECG",
-        "* PMOS: it holds the drain near |VTp|, enough to reverse the open switch, and sits at",
+        "* middle-node pull-downs of MB and MC in ECG",
+        "* PMOS: it holds the node near |VTp|, enough to reverse the second switch, and sits at",
         "* VSG = -(vdd - vbp) when open in EEG",
-        mosfet("XPDB", "mbd", "eeg", "vss", "vdd", PFET, 0.42, 20),
-        mosfet("XPDC", "mcd", "eeg", "vss", "vdd", PFET, 0.42, 20),
+        mosfet("XPDB", "mbm", "eeg", "vss", "vdd", PFET, 0.42, 20),
+        mosfet("XPDC", "mcm", "eeg", "vss", "vdd", PFET, 0.42, 20),
         "",
         "* drain switch to the DAC, open in pd",
         "* it sits outside the diode loop, so its drop moves only the DAC output's headroom; on a vdd",

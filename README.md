@@ -2,9 +2,9 @@
 
 illbeatfilter is a trimmable 150 Hz third-order Butterworth gm-C low-pass filter for SKY130. It sits
 between the ECG preamplifier and the ADC of a wearable patch, where it rejects interference and
-serves as the anti-alias stage. At typical it rejects a 300 Hz tone by RESULT_REJECTION dB against 10 Hz and
-draws RESULT_POWER nW from 1.2 V (four extracted OTAs, from the sign-off run below). A second range, set by
-the pin eeg, moves the cutoff to 50 Hz for EEG at a third of the current (RESULT_POWER_EEG nW), with the
+serves as the anti-alias stage. At typical it rejects a 300 Hz tone by 19.2 dB against 10 Hz and
+draws 18.8 nW from 1.2 V (four extracted OTAs, from the sign-off run below). A second range, set by
+the pin eeg, moves the cutoff to 50 Hz for EEG at a third of the current (6.7 nW), with the
 same trim code.
 
 Every integrator is a gate-driven current-mirror OTA with self-cascode mirrors. Current sinks at
@@ -43,11 +43,13 @@ and the filter's wiring stay schematics with junction areas and estimated wire l
 table labels such a run "on the schematic", since not every block is drawn; the status column
 below says "with extracted OTAs" instead. The corners are tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C,
 caps high) and ff_hot (1.3 V, 70 C, caps low); mismatch rows take 20 fixed seeds at each corner.
-Every row is met, the Verilog-A model's among them. The run ends SIGNOFF OPEN: one of the planted
-faults is listed in signoff/pending as a miss (signoff reads it as unmeasured at one corner, not
-as failed), beside the design review's open budget items. The drawn OTA passes its own configuration,
-`signoff/ibf_ota.toml`, with SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic,
-an LVS match of 70 devices and 6 ports, and 73.8 dB of gain at ss_cold against 60 dB.
+Every row is met, the specification's and the project's own (marked "project row": the EEG range
+and the power budgets), the Verilog-A model's among them, and every planted fault is caught. The
+run ends SIGNOFF PASS; signoff/pending lists two budget items of the plan on which no row depends.
+The EEG cutoff over 20 seeds at each corner is a record outside CI (`make records-eeg`): 49.6 to
+51.0 Hz against 48 to 52 Hz. The drawn OTA passes its own configuration, `signoff/ibf_ota.toml`,
+with SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match of 45
+devices and 7 ports, and 74.4 dB of gain at ss_cold against 60 dB.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -74,8 +76,8 @@ an LVS match of 70 devices and 6 ports, and 73.8 dB of gain at ss_cold against 6
 
 ![Trimmed response at the corners, transistors and model](doc/plots/response_corners.png)
 
-At 27 C the untrimmed cutoff (code 16) is 152.8 Hz at tt, 136.5 Hz at ss_cold and 172.2 Hz at
-ff_hot, and the trim brings each to 149 to 151 Hz with codes 15, 23 and 7 (trim bench, extracted
+At 27 C the untrimmed cutoff (code 16) is 152.1 Hz at tt, 136.0 Hz at ss_cold and 171.5 Hz at
+ff_hot, and the trim brings each to 149 to 151 Hz with codes 15, 23 and 8 (trim bench, extracted
 OTAs). The plot shows the trimmed responses at each corner's own temperature, transistors and the
 Verilog-A model fitted there, from the model bench runs of `make records` (doc/records.rst).
 

@@ -54,20 +54,23 @@ foreach range 0 1
   end
   alterparam eeg=$range
   reset
-  op
   alter Chold c=1
   alter Vinj acmag=0
 
-  * gm: input driven, output held
+  * gm and its phase: input driven, output held; where it lags 45 deg stands for the mirror poles
+  * Each ac finds its own operating point, a few seconds here, so gm is the sweep's 1 mHz point.
   alter Vhold acmag=0
   alter Vcmsrc acmag=1
-  ac lin 1 1m 1m
-  let gm_ns = 1e9*abs(i(Vhold))
+  ac dec 40 1m 1meg
+  let gm_ns = 1e9*abs(i(Vhold)[0])
   echo "gm{$tag}_ns = $&gm_ns"
   set gm_keep = "$&gm_ns"
+  let gm_phase = cph(i(Vhold))
+  let gm_lag_deg = 180/pi*(gm_phase[0] - gm_phase)
+  meas ac gm_pole{$tag}_hz when gm_lag_deg=45
+  alter Vcmsrc acmag=0
 
   * g_out: inputs grounded, output driven
-  alter Vcmsrc acmag=0
   alter Vhold acmag=1
   ac lin 1 1m 1m
   let gout_ps = 1e12*abs(i(Vhold))
@@ -75,16 +78,8 @@ foreach range 0 1
   echo "gout{$tag}_ps = $&gout_ps"
   echo "gain{$tag}_db = $&gain_db"
 
-  * transconductance phase, output held: where it lags 45 deg stands for the mirror poles
-  alter Vhold acmag=0
-  alter Vcmsrc acmag=1
-  ac dec 40 10 1meg
-  let gm_phase = cph(i(Vhold))
-  let gm_lag_deg = 180/pi*(gm_phase[0] - gm_phase)
-  meas ac gm_pole{$tag}_hz when gm_lag_deg=45
-  alter Vcmsrc acmag=0
-
   * loop gain of the follower with the hold removed
+  alter Vhold acmag=0
   alter Chold c=1e-21
   alter Vinj acmag=1
   ac dec 40 1 100k

@@ -32,7 +32,7 @@ Reeg eegs eeg 1k
 XDUT vin vout vcm iref b4 b3 b2 b1 b0 pd eeg vdd 0 ibf_filter
 Cload vout 0 0.5p
 
-* signal, 30 mV then 3 mV
+* signal, 30 mV
 Vsig sig 0 sin({vcm} 30m 10)
 Vpd pds 0 0
 
@@ -41,8 +41,5 @@ set wr_singlescale
 set wr_vecnames
 tran 20u 250m 0 20u
 wrdata thd.txt v(vout)
-alter @vsig[sin] = [ 0.45 3m 10 ]
-tran 20u 250m 0 20u
-wrdata thd_3mv.txt v(vout)
 .endc
 .end

@@ -43,12 +43,19 @@ def filter_ac(run):
     return figures
 
 
+def thd_of(path):
+    table = read_table(path, ["v(vout)"])
+    return measure.thd_pct(table["time"], table["v(vout)"], THD_F0, THD_WINDOW[0], t_stop=THD_WINDOW[1])
+
+
 def thd(run):
-    figures = {}
-    for name, file in (("thd_pct", "thd.txt"), ("thd_3mv_pct", "thd_3mv.txt")):
-        table = read_table(run / file, ["v(vout)"])
-        figures[name] = measure.thd_pct(table["time"], table["v(vout)"], THD_F0, THD_WINDOW[0],
-                                        t_stop=THD_WINDOW[1])
+    """THD at 30 mV (thd.txt)."""
+    return {"thd_pct": thd_of(run / "thd.txt")}
+
+
+def thd_floor(run):
+    """THD at 30 mV and at 3 mV (thd_3mv.txt), whose ratio shows that no numerical floor sets it."""
+    figures = {"thd_pct": thd_of(run / "thd.txt"), "thd_3mv_pct": thd_of(run / "thd_3mv.txt")}
     figures["thd_ratio"] = figures["thd_pct"] / figures["thd_3mv_pct"]
     return figures
 
@@ -102,7 +109,7 @@ def ota_dc(run):
     return {"gm_ns": gm * 1e9, "vlin_mv": kink * 1e3, "iout_max_na": float(np.max(np.abs(current))) * 1e9}
 
 
-POSTS = {"filter_ac": filter_ac, "thd": thd, "noise": noise, "ota_dc": ota_dc}
+POSTS = {"filter_ac": filter_ac, "thd": thd, "thd_floor": thd_floor, "noise": noise, "ota_dc": ota_dc}
 
 
 def main(argv=None):

@@ -122,10 +122,20 @@ def probed_ota_ac():
     """ota_ac with the branch currents of the OTA printed in both ranges, by device name, which only a
     schematic keeps."""
     def insert(text):
-        if text.count("\n  op\n") != 1:
-            raise SystemExit("review: ota_ac has no single operating point to probe after")
-        return text.replace("\n  op\n", "\n  op\n" + PROBES)
+        if text.count("\n  reset\n") != 1:
+            raise SystemExit("review: ota_ac has no single reset to probe after")
+        return text.replace("\n  reset\n", "\n  reset\n  op\n" + PROBES)
     return variant_deck("ota_ac", "ota_ac_probed", insert)
+
+
+def thd_floor():
+    """thd with a second run at 3 mV, whose THD must fall about 100 times if no numerical floor sets it."""
+    def insert(text):
+        if text.count("\nwrdata thd.txt v(vout)\n") != 1:
+            raise SystemExit("review: thd has no single 30 mV record to follow")
+        return text.replace("\nwrdata thd.txt v(vout)\n", "\nwrdata thd.txt v(vout)\n"
+                            "alter @vsig[sin] = [ 0.45 3m 10 ]\ntran 20u 250m 0 20u\nwrdata thd_3mv.txt v(vout)\n")
+    return {**variant_deck("thd", "thd_floor", insert), "post": '"python3 -m ibf.post thd_floor"'}
 
 
 def run_all(jobs, workers):
@@ -139,8 +149,9 @@ def rows(workers):
     """Every review run: (finding, what was run, figures compared, verdict)."""
     WORK.mkdir(parents=True, exist_ok=True)
     probed = probed_ota_ac()
-    base = configuration("base", benches=[probed] + [project_bench(name) for name in
-                                                     ("dac", "thd", "startup", "function")])
+    floor = thd_floor()
+    base = configuration("base", benches=[probed, floor] + [project_bench(name) for name in
+                                                            ("dac", "startup", "function")])
 
     # Variant circuits and configurations
     standin = WORK / "ota_standin.spice"

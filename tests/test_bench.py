@@ -378,3 +378,29 @@ def test_bench_eeg_cutoff_reads_one_sweep_at_27_c(monkeypatch):
     figures = bench.bench_eeg_cutoff(SimpleNamespace(vdd=1.1, temp=0.0))
     assert sweeps == [(12, bench.TRIM_TEMP)]
     assert figures == {"fc_hz": 50.4, "code": 12, "out_of_range": 1, "fc_ecg_hz": 150.3}
+
+
+def write_tone(path, second):
+    """A 10 Hz tone of 15 mV with a second harmonic of the given share, as ngspice's wrdata writes it."""
+    time = np.linspace(0, 0.25, 25001)
+    vout = 0.45 + 15e-3 * (np.sin(2 * math.pi * 10 * time) + second * np.sin(2 * math.pi * 20 * time))
+    rows = [" time v(vout)"] + [f" {t:.8e} {v:.8e}" for t, v in zip(time, vout)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_thd_post_reads_the_30_mv_record_alone(tmp_path):
+    write_tone(tmp_path / "thd.txt", 0.004)
+    assert post.thd(tmp_path) == {"thd_pct": pytest.approx(0.4, rel=1e-3)}
+
+
+def test_thd_floor_post_takes_the_ratio_of_the_two_records(tmp_path):
+    write_tone(tmp_path / "thd.txt", 0.004)
+    write_tone(tmp_path / "thd_3mv.txt", 0.0002)
+    figures = post.thd_floor(tmp_path)
+    assert figures["thd_ratio"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_thd_floor_post_fails_without_the_3_mv_record(tmp_path):
+    write_tone(tmp_path / "thd.txt", 0.004)
+    with pytest.raises(WaveformError):
+        post.thd_floor(tmp_path)

@@ -2,20 +2,21 @@
 
 CONFIG := signoff/illbeatfilter.toml
 PYTHON := python3
-GENERATED := ip/ibf_bias.spice ip/ibf_caps.spice ip/ibf_trim_dac.spice
+GENERATED := ip/ibf_bias.spice ip/ibf_caps.spice ip/ibf_trim_dac.spice ip/ibf_trim_rail.spice
 
-.PHONY: all build netlists layout layout-plot model gmid test filter signoff review layout-review shunt-spread crossings records records-eeg records-trim clean deps
+.PHONY: all build netlists layout layout-plot model logic gmid test filter signoff review layout-review shunt-spread crossings records records-eeg records-trim records-autotrim clean deps
 
 all: build test
 
 # Rebuild every generated netlist and check it against the committed one
-build: netlists layout model gmid
+build: netlists layout model logic gmid
 
 netlists:
 	@mkdir -p build/gen
 	$(PYTHON) ip/gen_ibf_bias.py --output build/gen/ibf_bias.spice
 	$(PYTHON) ip/gen_ibf_caps.py --output build/gen/ibf_caps.spice
 	$(PYTHON) ip/gen_ibf_trim_dac.py --output build/gen/ibf_trim_dac.spice
+	$(PYTHON) ip/gen_ibf_trim_rail.py --output build/gen/ibf_trim_rail.spice
 	@for file in $(GENERATED); do \
 		cmp -s $$file build/gen/$$(basename $$file) || { echo "make: $$file differs from its generator's output"; exit 1; }; \
 		echo "make: $$file matches its generator"; \
@@ -34,6 +35,15 @@ layout-plot: layout
 model:
 	@mkdir -p build/model
 	openvaf model/ibf_filter.va -o build/model/ibf_filter.osdi
+
+# Compile the start-up trim's controller into the benches' d_cosim wrapper
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+logic: build/logic/ibf_trim_ctrl_wrap.vvp
+
+build/logic/ibf_trim_ctrl_wrap.vvp: benches/ibf_trim_ctrl_wrap.sv rtl/ibf_trim_ctrl.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s ibf_trim_ctrl_wrap -o $@ $^ \
+		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
 # Sizing tables from the kit's models
 gmid: deps
@@ -84,6 +94,10 @@ records-eeg: deps layout model
 # 300 trim samples at ss_cold and at ff_hot on transistors and their histogram, once, outside CI
 records-trim: deps layout model
 	$(PYTHON) scripts/records.py --only trim
+
+# The start-up search on transistors at the three corners (the autotrim rows), once, outside CI
+records-autotrim: deps layout model logic
+	$(PYTHON) scripts/records.py --only autotrim
 
 clean:
 	rm -rf build

@@ -2,8 +2,14 @@
 .include ip/ibf_ota.spice
 .include ip/ibf_bias.spice
 .include ip/ibf_trim_dac.spice
+.include ip/ibf_trim_rail.spice
+.include ip/ibf_trim_levels.spice
+.include ip/ibf_trim_cmp.spice
+.include ip/ibf_trim_clamps.spice
 .include ip/ibf_caps.spice
 .include ip/ibf_filter.spice
+.include benches/ibf_logic_load.spice
+.include benches/ibf_logic_idle.spice
 
 .param vcm=0.45 iref0=0.7n eeg=0
 
@@ -29,7 +35,17 @@ Rpd pds pd 1k
 Veeg eegs 0 {vdd*eeg}
 Reeg eegs eeg 1k
 
-XDUT vin vout vcm iref b4 b3 b2 b1 b0 pd eeg vdd 0 ibf_filter
+* start-up trim at rest: rst_n held low, the pin code on the DAC, the controller unpowered
+Vrst rsts 0 0
+Vcal cals 0 0
+Vauto autos 0 0
+Rrst rsts rst_n 1k
+Rcal cals cal 1k
+Rauto autos auto 1k
+XLOGIC vddl lc4 lc3 lc2 lc1 lc0 lte ldh ldn lft 0 ibf_logic_idle
+
+XDUT vin vout vcm iref b4 b3 b2 b1 b0 pd eeg auto cal rst_n done fault vddl lrst_n cmp
++ lc4 lc3 lc2 lc1 lc0 lte ldh ldn lft vdd 0 ibf_filter
 Cload vout 0 0.5p
 
 * signal at rest; pd asserted at 30 ms with a 1 us edge
@@ -56,5 +72,12 @@ foreach range 0 1
   let pd_na = -1e9*ipd{$tag}
   echo "pd{$tag}_na = $&pd_na"
 end
+
+* Estimate the start-up trim controller's power during a search: not simulated, since d_cosim
+* draws no supply. 146 flops at about 21 fJ a clock cycle at 1.2 V, at 32.768 kHz, and the
+* Liberty leakage of its 936 cells at tt_025C_1v80 (3.16 nW) scaled by (1.2/1.8)^2; outside a
+* search the header cuts its rail and the transistor figures above hold what leaks.
+let logic_search_est_nw = 146*21e-15*32768*1e9 + 3.16*(1.2/1.8)^2
+echo "logic_search_est_nw = $&logic_search_est_nw"
 .endc
 .end

@@ -2,8 +2,14 @@
 .include ip/ibf_ota.spice
 .include ip/ibf_bias.spice
 .include ip/ibf_trim_dac.spice
+.include ip/ibf_trim_rail.spice
+.include ip/ibf_trim_levels.spice
+.include ip/ibf_trim_cmp.spice
+.include ip/ibf_trim_clamps.spice
 .include ip/ibf_caps.spice
 .include ip/ibf_filter.spice
+.include benches/ibf_logic_load.spice
+.include benches/ibf_logic_idle.spice
 
 .param vcm=0.45 iref0=0.7n
 
@@ -29,7 +35,17 @@ Rpd pds pd 1k
 Veeg eegs 0 0
 Reeg eegs eeg 1k
 
-XDUT vin vout vcm iref b4 b3 b2 b1 b0 pd eeg vdd 0 ibf_filter
+* start-up trim at rest: rst_n held low, the pin code on the DAC, the controller unpowered
+Vrst rsts 0 0
+Vcal cals 0 0
+Vauto autos 0 0
+Rrst rsts rst_n 1k
+Rcal cals cal 1k
+Rauto autos auto 1k
+XLOGIC vddl lc4 lc3 lc2 lc1 lc0 lte ldh ldn lft 0 ibf_logic_idle
+
+XDUT vin vout vcm iref b4 b3 b2 b1 b0 pd eeg auto cal rst_n done fault vddl lrst_n cmp
++ lc4 lc3 lc2 lc1 lc0 lte ldh ldn lft vdd 0 ibf_filter
 Cload vout 0 0.5p
 
 * signal, 30 mV

@@ -190,6 +190,32 @@ reference. The search takes such a code as a cutoff above the tones' reach and g
 never the chosen code. Store it as "above reach". In the first 300-sample run at ff_hot this
 stopped 7 dice before the search learned it.
 
+Storing the target count T
+--------------------------
+
+The start-up search brings the die back to the cutoff you trimmed, at whatever temperature and
+supply it later runs at. It measures the middle integrator as a relaxation oscillator against
+the 32.768 kHz clock and compares the result with the die's own target count T. You read T once,
+right after the tone trim, with the controller's test mode:
+
+1. Keep the trimmed code on b4 to b0 and set auto to 0, so that the pin code drives the DAC.
+2. Run the clock on clk and release rst_n, or raise cal if rst_n is already released.
+3. Hold cal high. The controller waits 1024 clock cycles for the bias, drops one oscillator
+   period and counts the next one. At tt the first count comes about 47 ms after the release.
+4. Read count[13:0]. It holds 4·a·b/(a + b), rounded, in quarter clock cycles, where a and b are
+   the two half periods. It is updated after every further measurement while cal stays high.
+5. Drop cal. Store the count as T and drive it on t[13:0] in the product, with auto at 1.
+
+``ibf.trim.store_target`` checks a count before you store it: a count of 0, or one outside 4 to
+8190, means that the oscillator did not run at the trimmed code, and the die fails. The autotrim
+bench does the same in simulation (``ibf.autotrim.test_mode_count``). At tt it read T = 313 at
+code 15, where a·b/(a + b) is near 78 cycles.
+
+Each count is one measurement of two half periods, so it carries about ±0.35 % of counting
+error. If your tester can wait, take the mean of several counts while cal stays high, and round
+it. A stored T that is one count off moves the cutoff after every start-up search by about
+0.3 %.
+
 Figures of the sign-off run
 ---------------------------
 

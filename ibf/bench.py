@@ -26,12 +26,19 @@ REPEAT_TOLERANCE = 1e-4
 SWEEP_SPAN = (1.0, 2000.0)
 CAPS_FILE = "ip/ibf_caps.spice"
 FILTER_FILE = "ip/ibf_filter.spice"
+LOGIC_FILES = ("benches/ibf_logic_load.spice", "benches/ibf_logic_idle.spice")
+FILTER_INSTANCE = ("XDUT vin vout vcm iref b4 b3 b2 b1 b0 pd eeg auto cal rst_n done fault vddl lrst_n cmp\n"
+                   "+ lc4 lc3 lc2 lc1 lc0 lte ldh ldn lft vdd 0 ibf_filter")
 TRAN_STEP = 20e-6
 
 # Lines of a log that void a run
 LOG_ERRORS = re.compile(r"^\s*(error|fatal)\b|transient op|no convergence|timestep too small|"
                         r"singular matrix|simulation\(s\) aborted|could not find a valid modelname|"
                         r"unable to open|undefined parameter", re.I | re.M)
+# A rejected time step behind a d_cosim event: Icarus cannot step back, so its events stand a few
+# ns early. Tolerated up to TIME_REVERSAL_MAX_S, a thousandth of the controller's 30.5 us clock.
+TIME_REVERSAL = re.compile(r"error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in icarus shim vpi", re.I)
+TIME_REVERSAL_MAX_S = 30e-9
 LOG_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
@@ -75,12 +82,23 @@ def bits(code):
 
 
 def stimulus(corner, code, source, pd="0", eeg="0"):
-    """The filter with its bench sources: vin and vcm through 10 kOhm, pins through 1 kOhm."""
+    """The filter with its bench sources: vin and vcm through 10 kOhm, pins through 1 kOhm.
+
+    The start-up trim rests: rst_n is held low, so both latches stay in reset and the rail of
+    the controller stays cut, and auto = 0 puts b[4:0] on the DAC.
+    """
     return supplies(corner, code, pd, eeg) + f"""{source}
 Rsig sig vin 10k
 Vcmsrc cmsrc 0 {VCM}
 Rcm cmsrc vcm 10k
-XDUT vin vout vcm iref b4 b3 b2 b1 b0 pd eeg vdd 0 ibf_filter
+Vrst rsts 0 0
+Vcal cals 0 0
+Vauto autos 0 0
+Rrst rsts rst_n 1k
+Rcal cals cal 1k
+Rauto autos auto 1k
+XLOGIC vddl lc4 lc3 lc2 lc1 lc0 lte ldh ldn lft 0 ibf_logic_idle
+{FILTER_INSTANCE}
 Cload vout 0 0.5p
 """
 
@@ -88,9 +106,11 @@ Cload vout 0 0.5p
 def supplies(corner, code, pd="0", eeg="0"):
     """Supply, PTAT reference, and the trim bits, pd and eeg through 1 kOhm.
 
-    pd and eeg are source values: a level in volts or a pwl(...) waveform.
+    pd and eeg are source values: a level in volts or a pwl(...) waveform; pd may also be a
+    behavioural source, "v = ...", that a bench sequencer drives.
     """
     levels = [f"{corner.vdd * bit:g}" for bit in bits(code)]
+    pd_source = f"Bpd pds 0 {pd}" if pd.replace(" ", "").startswith("v=") else f"Vpd pds 0 {pd}"
     return f"""
 .param vcm={VCM} iref0={IREF0}
 Vdd vdd 0 {corner.vdd:g}
@@ -100,7 +120,7 @@ Vb3 b3s 0 {levels[1]}
 Vb2 b2s 0 {levels[2]}
 Vb1 b1s 0 {levels[3]}
 Vb0 b0s 0 {levels[4]}
-Vpd pds 0 {pd}
+{pd_source}
 Rb4 b4s b4 1k
 Rb3 b3s b3 1k
 Rb2 b2s b2 1k
@@ -125,8 +145,13 @@ def write_deck(corner, name, body, control=(), temp=None):
             raise BenchError(f"{corner.header}: expected one .temp line, found {count}")
     header_path = corner.folder / f"{name}.header.spice"
     header_path.write_text(header)
-    includes = [header_path, corner.netlist, corner.root / CAPS_FILE, corner.filter_file]
+    includes = [header_path, corner.netlist, corner.root / CAPS_FILE, corner.filter_file,
+                *(corner.root / path for path in LOGIC_FILES)]
     deck = [f"* {name} at {corner.name}"] + [f'.include "{path}"' for path in includes] + [body]
+
+    # Factor with Sparse 1.3 for a noise analysis, which ngspice's KLU does not run
+    if any(line.lstrip().startswith("noise ") for line in control):
+        deck += [".option sparse"]
     if control:
         deck += [".control", "set num_threads=1", *control, ".endc"]
     deck_path = corner.folder / f"{name}.sp"
@@ -135,9 +160,18 @@ def write_deck(corner, name, body, control=(), temp=None):
 
 
 def check_log(text, source, returncode=0):
-    failures = [line for line in text.splitlines() if LOG_ERRORS.search(line)]
+    failures, reversals = [], []
+    for line in text.splitlines():
+        reversal = TIME_REVERSAL.search(line)
+        if reversal and float(reversal[1]) - float(reversal[2]) <= TIME_REVERSAL_MAX_S:
+            reversals.append(float(reversal[1]) - float(reversal[2]))
+        elif LOG_ERRORS.search(line):
+            failures.append(line)
     if returncode != 0 or failures:
         raise BenchError(f"{source}: ngspice exit {returncode}: {'; '.join(failures[:5]) or 'no message'}")
+    if reversals:
+        print(f"bench: note: {source}: ngspice stepped back behind the controller's co-simulation "
+              f"{len(reversals)} time(s), at most {max(reversals) * 1e9:.3g} ns", flush=True)
 
 
 def run_deck(corner, name, body, control, temp=None):
@@ -237,7 +271,10 @@ def production_trim(corner, temp=TRIM_TEMP):
     One ngspice process holds the die: codes change by alter on the bit sources, never by a
     reset, and the first code is measured again at the end to prove that the draw held.
     """
-    session = Session(corner, "trim", stimulus(corner, MID_CODE, f"Vsig sig 0 {VCM} ac 1"), temp=temp)
+    # Solve each operating point by source stepping: the same solution, three times faster than gmin
+    # stepping on this circuit (doc/notes/ngspice-op-source-stepping.md)
+    body = stimulus(corner, MID_CODE, f"Vsig sig 0 {VCM} ac 1") + ".option noopiter gminsteps=0\n"
+    session = Session(corner, "trim", body, temp=temp)
     session.run("set wr_singlescale", "set wr_vecnames")
     order = []
 
@@ -333,7 +370,7 @@ def bench_function(corner):
                "wrdata function.txt v(vin) v(vout)"]
     body = stimulus(corner, result.code, source, pd=pd) + power_on(0.0)
     run_deck(corner, "function", body, control)
-    table = read_table(corner.folder / "function.txt", ["v(vin)", "v(vout)"])
+    table = read_table(corner.folder / "function.txt", ["v(vin)", "v(vout)"], repeated_times=True)
     time = table["time"]
     start, stop = FUNCTION_WINDOW
     vin = measure.tone_amplitudes(time, table["v(vin)"], [TONE_REF_HZ, 300.0], start, stop)
@@ -410,15 +447,27 @@ def vbp_settle_time(time, vbp, vdd, release, stop, share=VBP_SHARE):
 
 
 def bench_startup(corner):
-    """Release of pd after 10 ms in power-down, and power-on starts with V1 to V3 at 0 and at vdd.
+    """Release of pd after a completed search with auto = 1, and power-on starts with V1 to V3 at 0
+    and at vdd.
 
-    The power-down operating point itself does not converge at ss_cold with gmin = 1e-15 (its
-    nodes are held only by leakage), so the power-down state is reached by a transient instead.
+    The search is the controller stand-in's, from the release of rst_n to code 16; pd rises 2 ms
+    after done and is released 10 ms later, and the record stops 70 ms after the release. The
+    autotrim bench makes the same release after a search of the controller itself.
+    The power-on starts hold rst_n low (pin code 16 on the DAC) and release pd at 1 ms. The
+    power-down operating point itself does not converge at ss_cold with gmin = 1e-15 (its nodes
+    are held only by leakage), so the power-down state is reached by a transient instead.
     """
     figures = {}
     vbp_settle = []
-    cases = {"pd": (pd_pulse(corner, *STARTUP_PD_S), "", STARTUP_PD_S[1], ""),
-             "low": (pd_pulse(corner, 0, POWER_ON_RELEASE_S), power_on(0.0), POWER_ON_RELEASE_S, "uic"),
+
+    # Release pd after a completed search of the controller stand-in
+    table, release = startup_after_standin(corner, "startup_search")
+    time = table["time"].real
+    figures["settle_search_ms"] = 1e3 * settle_time(time, table["v(vout)"].real, release, STARTUP_BAND_V)
+    vbp_settle.append(1e3 * vbp_settle_time(time, table["v(xdut.vbp)"].real, corner.vdd, release, time[-1]))
+
+    # Start from power-on, V1 to V3 at 0 and at vdd
+    cases = {"low": (pd_pulse(corner, 0, POWER_ON_RELEASE_S), power_on(0.0), POWER_ON_RELEASE_S, "uic"),
              "high": (pd_pulse(corner, 0, POWER_ON_RELEASE_S), power_on(corner.vdd), POWER_ON_RELEASE_S,
                       "uic")}
     for case, (pd, initial, release, mode) in cases.items():
@@ -428,16 +477,109 @@ def bench_startup(corner):
                    f"tran {corner.step:g} {STARTUP_STOP_S:g} 0 {corner.step:g} {mode}".strip(),
                    f"wrdata {name}.txt v(vout) v(xdut.vbp)"]
         run_deck(corner, name, body, control)
-        table = read_table(corner.folder / f"{name}.txt", ["v(vout)", "v(xdut.vbp)"])
+        table = read_table(corner.folder / f"{name}.txt", ["v(vout)", "v(xdut.vbp)"], repeated_times=True)
         figures[f"settle_{case}_ms"] = 1e3 * settle_time(table["time"], table["v(vout)"].real, release,
                                                          STARTUP_BAND_V)
         vbp_settle.append(1e3 * vbp_settle_time(table["time"].real, table["v(xdut.vbp)"].real, corner.vdd,
                                                 release, STARTUP_STOP_S))
-    figures["settle_ms"] = max(figures.values())
+    figures["settle_ms"] = max(figures[key] for key in ("settle_search_ms", "settle_low_ms", "settle_high_ms"))
 
     # Add the bias settling (R4.4), the slowest of the three releases
     figures["vbp_settle_ms"] = max(vbp_settle)
     return figures
+
+
+# Sequencer of the release after a search: a timer that starts when done rises, pd raised at
+# AFTER_DONE_PD_S on it and released AFTER_DONE_PD_HOLD_S later, the record cut AFTER_RELEASE_S after
+AFTER_DONE_PD_S = 2e-3
+AFTER_DONE_PD_HOLD_S = 10e-3
+AFTER_RELEASE_S = 70e-3
+SEQUENCER_EDGE_S = 2e-6
+
+
+# Search of the controller stand-in: trim_en rises STANDIN_START_S after the release of rst_n with
+# the final code MID_CODE, done a clock later. It runs no trial codes: each toggle of drive_hi costs
+# about a thousand time points of the whole filter.
+STANDIN_START_S = 0.5e-3
+
+
+def startup_after_standin(corner, name):
+    """A search of the controller stand-in with auto = 1, ending at MID_CODE, then a pd pulse; the
+    record and the release.
+
+    The stand-in (the rail bench's, without its slew limiters, which cost some eight times the
+    time points on the whole filter) drives the l_ inputs of the always-on cells along a script,
+    gated by vddl and lrst_n as the controller's outputs are: the code latch, the request latch and
+    the rail see a whole search, the oscillator does not run. The autotrim bench releases pd after
+    a search of the controller itself.
+    """
+    from ibf import autotrim, railbench
+    vdd = corner.vdd
+    script = railbench.Run(name, auto=1)
+    search = script.search(autotrim.RELEASE_S + STANDIN_START_S, [], final=MID_CODE)
+    rise = search.done_at + AFTER_DONE_PD_S
+    release = rise + AFTER_DONE_PD_HOLD_S
+    stop = release + AFTER_RELEASE_S
+    pd = f"pwl(0 0 {rise:g} 0 {rise + 1e-6:g} {vdd:g} {release:g} {vdd:g} {release + 1e-6:g} 0)"
+    body = supplies(corner, MID_CODE, pd) + f"""Vsig sig 0 {VCM}
+Rsig sig vin 10k
+Vcmsrc cmsrc 0 {VCM}
+Rcm cmsrc vcm 10k
+"""
+    body += autotrim.pin("rst_n", autotrim.release(corner), corner) + autotrim.pin("cal", "0", corner)
+    body += autotrim.pin("auto", f"{vdd:g}", corner)
+    instance = FILTER_INSTANCE.replace("lc4 lc3 lc2 lc1 lc0 lte ldh ldn lft", " ".join(railbench.LOGIC))
+    body += "\n".join(["XLOAD vddl 0 ibf_logic_load", *railbench.standin(script, vdd, slew=False), instance,
+                       "Cload vout 0 0.5p", ""])
+    nodes = ["vout", "xdut.vbp", "done", "xdut.dac4", "xdut.dac3", "xdut.dac2", "xdut.dac1", "xdut.dac0"]
+    control = ["set wr_singlescale", "set wr_vecnames", f"tran {corner.step:g} {stop:g} 0 {corner.step:g}",
+               f"wrdata {name}.txt " + " ".join(f"v({node})" for node in nodes)]
+    run_deck(corner, name, body, control)
+    table = read_table(corner.folder / f"{name}.txt", [f"v({node})" for node in nodes], repeated_times=True)
+    code = autotrim.bits_at_end(table, [f"xdut.dac{bit}" for bit in (4, 3, 2, 1, 0)], vdd, "code")
+    if code != MID_CODE:
+        raise BenchError(f"{name}: the DAC ends at code {code}, not at the stand-in's {MID_CODE}")
+    done = table["v(done)"].real
+    time = table["time"].real
+    if done[np.searchsorted(time, rise)] < vdd / 2:
+        raise BenchError(f"{name}: done is low when pd rises: the stand-in's search did not end")
+    return table, release
+
+
+def startup_after_search(corner, name, eeg="0", t_code=None):
+    """A search with auto = 1 and target t_code (the nominal one if None), then a pd pulse; the
+    record and the release.
+
+    The timer node counts seconds (1 nA into 1 nF) from the first rise of done after the release of
+    rst_n; done stays high through pd, which cuts no request once the search is over.
+    """
+    from ibf import autotrim
+    vdd = corner.vdd
+    start, stop = AFTER_DONE_PD_S, AFTER_DONE_PD_S + AFTER_DONE_PD_HOLD_S
+    edge = SEQUENCER_EDGE_S
+    timer = f"""
+* bench sequencer: a timer from done, and pd from the timer
+Btimer 0 timer i = (time > {2 * autotrim.RELEASE_S:g} && v(done) > {vdd / 2:g}) ? 1n : 0
+Ctimer timer 0 1n
+"""
+    pd = (f"v = {vdd:g}*(0.5 + 0.5*tanh((v(timer) - {start:g})/{edge:g}))"
+          f"*(0.5 - 0.5*tanh((v(timer) - {stop:g})/{edge:g}))")
+    target = autotrim.T_NOMINAL if t_code is None else t_code
+    search = autotrim.run_search(corner, target, name, pd=pd, extra=timer,
+                                 stop=autotrim.SEARCH_STOP_S + stop + AFTER_RELEASE_S,
+                                 control_extra=[f"stop when v(timer) > {stop + AFTER_RELEASE_S:g}"],
+                                 saved=["vout", "xdut.vbp", "pd"], eeg=eeg)
+    table = search.record
+    time, level = table["time"].real, table["v(pd)"].real
+    raised = np.nonzero(level > vdd / 2)[0]
+    if not raised.size:
+        raise BenchError(f"{name}: pd was never raised after the search")
+    falls = np.nonzero((time > time[raised[0]]) & (level < vdd / 2))[0]
+    if not falls.size:
+        raise BenchError(f"{name}: pd was not released within the record")
+    if time[raised[0]] < autotrim.RELEASE_S + search.search_s:
+        raise BenchError(f"{name}: pd rose at {time[raised[0]] * 1e3:.2f} ms, before the search ended")
+    return search, float(time[falls[0]])
 
 
 # EEG range at the ECG trim code: a 20 Hz, 30 mV tone at the input, eeg raised at 50 ms and dropped
@@ -561,7 +703,7 @@ def eeg_toggle_record(corner, code):
                f"wrdata {name}.txt v(vout) i(vdd)"]
     source = f"Vsig sig 0 sin({VCM} {EEG_TONE_MV * 1e-3:g} {EEG_TONE_HZ:g})"
     run_deck(corner, name, stimulus(corner, code, source, eeg=eeg_toggle(corner)), control)
-    table = read_table(corner.folder / f"{name}.txt", ["v(vout)", "i(vdd)"])
+    table = read_table(corner.folder / f"{name}.txt", ["v(vout)", "i(vdd)"], repeated_times=True)
     time = table["time"].real
     figures = toggle_settling(time, table["v(vout)"].real)
     figures["current_ratio"] = range_current_ratio(time, table["i(vdd)"].real)
@@ -605,8 +747,13 @@ def bench_eeg_cutoff(corner):
             "fc_ecg_hz": result.fc_hz}
 
 
+def bench_autotrim(corner):
+    from ibf import autotrim
+    return autotrim.bench_autotrim(corner)
+
+
 BENCHES = {"trim": bench_trim, "tempco": bench_tempco, "function": bench_function, "startup": bench_startup,
-           "eeg": bench_eeg, "eeg_cutoff": bench_eeg_cutoff}
+           "eeg": bench_eeg, "eeg_cutoff": bench_eeg_cutoff, "autotrim": bench_autotrim}
 
 
 def main(argv=None):

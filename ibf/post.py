@@ -44,7 +44,7 @@ def filter_ac(run):
 
 
 def thd_of(path):
-    table = read_table(path, ["v(vout)"])
+    table = read_table(path, ["v(vout)"], repeated_times=True)
     return measure.thd_pct(table["time"], table["v(vout)"], THD_F0, THD_WINDOW[0], t_stop=THD_WINDOW[1])
 
 

@@ -96,7 +96,7 @@ def record_ecg(corner):
             f"Vint sig ecgs sin(0 {ECG_INTERFERER_MV * 1e-3:g} {ECG_INTERFERER_HZ:g})")
     modelbench.model_deck(corner, "ecg", parameters, code, corner.temp, body,
                           [f"tran {ECG_STEP_S / 5:g} {stop:g} 0 {ECG_STEP_S / 5:g}", "wrdata ecg.txt v(sig) v(vout)"])
-    table = read_table(corner.folder / "ecg.txt", ["v(sig)", "v(vout)"])
+    table = read_table(corner.folder / "ecg.txt", ["v(sig)", "v(vout)"], repeated_times=True)
     t, vin, vout = table["time"].real, table["v(sig)"].real - VCM, table["v(vout)"].real - VCM
 
     # Resample and compare over whole beats
@@ -133,7 +133,7 @@ def transistor_thd(corner, amplitude_mv):
                f"tran 20u {modelbench.THD_WINDOW[1]:g} 0 20u", f"wrdata {name}.txt v(vout)"]
     bench.run_deck(corner, name, bench.stimulus(corner, bench.MID_CODE,
                                                 f"Vsig sig 0 sin({VCM} {amplitude_mv * 1e-3:g} 10)"), control)
-    table = read_table(corner.folder / f"{name}.txt", ["v(vout)"])
+    table = read_table(corner.folder / f"{name}.txt", ["v(vout)"], repeated_times=True)
     return measure.thd_pct(table["time"], table["v(vout)"].real, modelbench.THD_F0, modelbench.THD_WINDOW[0],
                            t_stop=modelbench.THD_WINDOW[1])
 

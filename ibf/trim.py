@@ -103,3 +103,22 @@ def search(measure, target_hz, codes=range(32)):
     candidates = [index for index in (low - 1, low, high, high + 1) if 0 <= index < len(codes)]
     best = min(candidates, key=lambda index: (abs(cutoff(index) - target), codes[index]))
     return TrimResult(code=codes[best], fc_hz=measured[codes[best]], measured=dict(measured))
+
+
+# Target count T of the start-up search: 14 bits, in quarter clock cycles
+TARGET_BITS = 14
+# A count outside this range is no measurement: about 313 at a trimmed die, 4095 cycles a half period
+# at most, and a b/(a + b) of at least a cycle
+TARGET_MIN = 4
+TARGET_MAX = 4 * 4095 // 2
+
+
+def store_target(count):
+    """T to store for a die: the count[13:0] that the controller's test mode reports at the die's
+    trimmed code, 4ab/(a + b) rounded, in quarter cycles. Refuses a count that is no measurement."""
+    if not isinstance(count, int) or not 0 <= count < 2 ** TARGET_BITS:
+        raise TrimError(f"count {count!r} is not a {TARGET_BITS}-bit value")
+    if not TARGET_MIN <= count <= TARGET_MAX:
+        raise TrimError(f"count {count} lies outside {TARGET_MIN} to {TARGET_MAX}: the test mode measured "
+                        "no oscillation at the trimmed code")
+    return count

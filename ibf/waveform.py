@@ -15,7 +15,7 @@ class WaveformError(ValueError):
 REAL_SCALES = ("time", "v-sweep", "i-sweep", "temp-sweep", "res-sweep")
 
 
-def read_table(path, columns=None):
+def read_table(path, columns=None, repeated_times=False):
     """Read a wrdata table into a dict of name -> array, the scale first.
 
     The table is what ngspice writes with `set wr_singlescale` and `set wr_vecnames`: a header
@@ -24,7 +24,9 @@ def read_table(path, columns=None):
     as a complex array. In an AC or noise plot the header cannot tell a complex vector from a
     real one written twice, so write each vector once; in a transient or DC plot a repeated
     name fails. `columns` names the vectors the caller needs: each must be present, and only
-    those (and the scale) are returned.
+    those (and the scale) are returned. With `repeated_times`, a row whose scale equals the next
+    row's is dropped (XSPICE events can land twice on one printed time); a falling scale still
+    fails.
     """
     path = Path(path)
 
@@ -75,6 +77,9 @@ def read_table(path, columns=None):
 
     # Check the scale
     scale_name = names[0]
+    if repeated_times:
+        keep = np.append(np.diff(data[:, 0]) != 0, True)
+        data = data[keep]
     scale = data[:, 0]
     steps = np.diff(scale)
     if np.any(steps <= 0):

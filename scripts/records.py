@@ -202,7 +202,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--only", nargs="+", default=["model", "codes", "ecg", "thd", "noise", "check", "tempco"],
                         choices=["model", "codes", "ecg", "thd", "noise", "check", "tempco", "trim", "histogram",
-                                 "spread", "thd-fs", "eeg"])
+                                 "spread", "thd-fs", "eeg", "autotrim"])
     parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args()
     WORK.mkdir(parents=True, exist_ok=True)
@@ -366,6 +366,32 @@ def main():
         lines += ["", "signoff's verdict of the row at each corner:", ""]
         lines += [f"- ``{line}``" for line in verdicts or ["no row line printed"]]
         put(DOCUMENT, "EEG cutoff over mismatch", lines + [""])
+
+    # Run the start-up search on transistors at each corner (the autotrim rows, too long for CI)
+    if "autotrim" in wanted:
+        with ThreadPoolExecutor(len(CORNERS)) as pool:
+            list(pool.map(lambda corner: run(CONFIG, "autotrim", corner, WORK / f"autotrim_{corner}"), CORNERS))
+        keys = ("code_production", "fc_production_hz", "t_stored", "code", "search_ms", "fault", "fc_hz",
+                "fc_err_pct", "settle_ms")
+        rows, verdicts = [], []
+        for corner in CORNERS:
+            found = figures(WORK / f"autotrim_{corner}" / "spec" / "autotrim" / corner)
+            rows.append((corner, *(f"{found[key]:.4g}" if key in found else found.get("failed", "-")[:60]
+                                   for key in keys)))
+            log = (WORK / f"autotrim_{corner}.log").read_text()
+            verdicts += [line.strip() for line in log.splitlines() if line.startswith("row autotrim")]
+        title = "Start-up search on transistors"
+        lines = [title, "-" * len(title), ""]
+        lines += textwrap.wrap(f"``signoff sim {CONFIG} autotrim --corner CORNER``, the whole transistor filter "
+                               "(extracted OTAs) with the controller in d_cosim behind the bench's wrapper, the "
+                               "clock through 1 kOhm: the tone trim at 27 C, T from the test mode at that code, "
+                               "then the search from the release of rst_n at the corner's temperature and supply, "
+                               "a pd pulse after it, and the cutoff at the code found.", 100) + [""]
+        lines += rst_table(("corner", "production code", "fc at 27 C (Hz)", "T (quarter cycles)", "code",
+                            "search (ms)", "fault", "fc (Hz)", "error (%)", "settle after pd (ms)"), rows)
+        lines += ["", "signoff's verdict of each row at each corner:", ""]
+        lines += [f"- ``{line}``" for line in verdicts or ["no row line printed"]]
+        put(DOCUMENT, title, lines + [""])
 
     # Take THD at the fs crossing (design review R5.3)
     if "thd-fs" in wanted:

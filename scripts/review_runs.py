@@ -45,7 +45,7 @@ Rout out vss 100g
 def configuration(name, options=TIGHT, benches=(), cells=None):
     """A scratch configuration: the project's cells and the given benches."""
     lines = ['include = "signoff/illbeatfilter.limits.toml"', f'name = "review_{name}"', "", "[library]",
-             'cells = ["ibf_ota", "ibf_trim_dac", "ibf_bias"]', 'schematic = "ip/{cell}.spice"']
+             library_cells(), 'schematic = "ip/{cell}.spice"']
     for cell, path in (cells or {}).items():
         lines += ["", "[[cell]]", f'name = "{cell}"', f'schematic = "{path}"']
     if options:
@@ -55,6 +55,14 @@ def configuration(name, options=TIGHT, benches=(), cells=None):
     path = WORK / f"{name}.toml"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def library_cells():
+    """The cells line of the project's configuration."""
+    found = re.search(r"^cells = \[.*\]$", (ROOT / CONFIG).read_text(), re.M)
+    if not found:
+        raise SystemExit(f"review: no cells line in {CONFIG}")
+    return found.group(0)
 
 
 def project_bench(name):
@@ -169,10 +177,11 @@ def rows(workers):
                      "minutes": "150"}
     thd_fine["minutes"] = "150"
     fine_config = configuration("fine", options=TIGHTER, benches=[thd_fine, function_fine])
-    unclamped = WORK / "ibf_filter_unclamped.spice"
-    unclamped.write_text(re.sub(r"(?m)^(XCL\d \S+) pd ", r"\1 vss ", (ROOT / "ip/ibf_filter.spice").read_text()))
-    open_config = configuration("unclamped", benches=[{**project_bench("startup"),
-                                "command": f'"python3 -m ibf.bench startup --filter {unclamped}"'}])
+    unclamped = WORK / "ibf_trim_clamps_unclamped.spice"
+    unclamped.write_text(re.sub(r"(?m)^(XCL\d \S+) pd ", r"\1 vss ",
+                                (ROOT / "ip/ibf_trim_clamps.spice").read_text()))
+    open_config = configuration("unclamped", benches=[project_bench("startup")],
+                                cells={"ibf_trim_clamps": str(unclamped)})
 
     # Run every simulation, the longest first
     jobs = {"thd_fine": (fine_config, "thd"), "function_fine": (fine_config, "function"),

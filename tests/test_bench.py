@@ -404,3 +404,34 @@ def test_thd_floor_post_fails_without_the_3_mv_record(tmp_path):
     write_tone(tmp_path / "thd.txt", 0.004)
     with pytest.raises(WaveformError):
         post.thd_floor(tmp_path)
+
+
+def test_check_log_tolerates_a_short_cosimulation_reversal(capsys):
+    bench.check_log("Error: time reversal (0.000509808494->0.0005098076634) in Icarus Shim VPI!\n", "deck")
+    assert "at most 0.831 ns" in capsys.readouterr().out
+
+
+def test_check_log_fails_a_long_cosimulation_reversal():
+    with pytest.raises(bench.BenchError, match="time reversal"):
+        bench.check_log("Error: time reversal (0.0005->0.0004) in Icarus Shim VPI!\n", "deck")
+
+
+def test_standin_drives_the_filter_inputs(monkeypatch, tmp_path):
+    # Capture the deck of the start-up bench's release after a stand-in search
+    from ibf import railbench
+    captured = {}
+
+    def run_deck(corner, name, body, control, temp=None):
+        captured["body"] = body
+        raise bench.BenchError("captured")
+
+    monkeypatch.setattr(bench, "run_deck", run_deck)
+    corner = SimpleNamespace(vdd=1.2, name="tt", step=20e-6, folder=tmp_path)
+    with pytest.raises(bench.BenchError, match="captured"):
+        bench.startup_after_standin(corner, "startup_search")
+    lines = captured["body"].splitlines()
+    instance = " ".join(line.lstrip("+") for line in lines if line.startswith(("XDUT", "+")))
+    for signal in railbench.LOGIC:
+        assert any(line.startswith(f"R{signal} ") and line.split()[2] == signal for line in lines)
+        assert f" {signal} " in instance
+    assert not any(line.startswith("A") and line.endswith(" edge") for line in lines)

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from ibf.trim import TrimError, TrimOutOfRange, search
+from ibf.trim import TrimError, TrimOutOfRange, search, store_target
 
 TARGET_HZ = 150.0
 CODES = range(32)
@@ -160,3 +160,13 @@ def test_trim_without_effect_fails():
 def test_bad_codes_fail(codes):
     with pytest.raises(ValueError):
         search(plant(0.0), TARGET_HZ, codes)
+
+
+def test_store_target_takes_a_measured_count():
+    assert store_target(313) == 313
+
+
+@pytest.mark.parametrize("count", [0, 3, 8191, 16384, -1, 313.0], ids=["zero", "tiny", "above", "wide", "negative", "float"])
+def test_store_target_refuses_no_measurement(count):
+    with pytest.raises(TrimError):
+        store_target(count)

@@ -134,6 +134,17 @@ def test_scale_not_increasing_fails(tmp_path, repeat):
         read_table(write(tmp_path, "".join(lines)))
 
 
+def test_repeated_time_dropped_when_allowed(tmp_path):
+    lines = TRAN_TEXT.splitlines(keepends=True)
+    lines[3] = lines[3].replace("3.25300499e-06", "3.00000000e-06")
+    table = read_table(write(tmp_path, "".join(lines)), repeated_times=True)
+    assert len(table["time"]) == len(lines) - 2
+    assert all(step > 0 for step in table["time"][1:] - table["time"][:-1])
+    lines[3] = lines[3].replace("3.00000000e-06", "1.0e-06")
+    with pytest.raises(WaveformError, match=r"table.txt:\d+: scale time not strictly increasing"):
+        read_table(write(tmp_path, "".join(lines)), repeated_times=True)
+
+
 def test_repeated_scale_fails(tmp_path):
     # Copy what wrdata writes without wr_singlescale
     text = (

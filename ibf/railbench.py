@@ -238,7 +238,7 @@ def deck(corner, run):
              "* pins through 1 kOhm"]
     for pin, wave in run.pins.items():
         lines += [f"V{pin} {pin}_src 0 {wave.pwl(vdd)}", f"R{pin} {pin}_src {pin} 1k"]
-    lines += [""] + standin(run, vdd)
+    lines += [""] + standin(run, vdd, slew=False)
     lines += ["", "* output loads"] + [f"C{name} {name} 0 {value}" for name, value in LOADS.items()]
     vectors = " ".join([f"v({name})" for name in OUTPUTS + ["vddl", "pd", "cal", "rst_n"]]
                        + ["v(xdut.hdr_g)", "v(l_done)", "i(vcell)", "i(vrail)"])

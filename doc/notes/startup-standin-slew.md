@@ -13,5 +13,7 @@ deck without them (17 us against 140 us of record in the same CPU time).
 
 **Fix.** The start-up bench names the filter's controller inputs as the stand-in does, and takes
 the stand-in without its slew limiters: its script already has 1 us edges, and its smooth blend in
-vddl keeps the fix of the rail bench's ss_cold stall. The rail bench keeps its limiters, on the
-always-on cells alone.
+vddl keeps the fix of the rail bench's ss_cold stall. The rail bench, on the always-on cells
+alone, now takes the stand-in without limiters as well: at ss_cold its fault run finished in 2.5
+CPU-minutes, where the same run with limiters had not finished after 9, and all five sequences
+passed their checks at ss_cold and ff_hot (`signoff sim` of the rail bench at each).

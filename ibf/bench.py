@@ -551,7 +551,8 @@ def startup_after_search(corner, name, eeg="0", t_code=None):
     record and the release.
 
     The timer node counts seconds (1 nA into 1 nF) from the first rise of done after the release of
-    rst_n; done stays high through pd, which cuts no request once the search is over.
+    rst_n; done stays high through pd, which cuts no request once the search is over. 1 TOhm gives
+    the node its operating point and loses 0.01 % of the count.
     """
     from ibf import autotrim
     vdd = corner.vdd
@@ -561,6 +562,7 @@ def startup_after_search(corner, name, eeg="0", t_code=None):
 * bench sequencer: a timer from done, and pd from the timer
 Btimer 0 timer i = (time > {2 * autotrim.RELEASE_S:g} && v(done) > {vdd / 2:g}) ? 1n : 0
 Ctimer timer 0 1n
+Rtimer timer 0 1T
 """
     pd = (f"v = {vdd:g}*(0.5 + 0.5*tanh((v(timer) - {start:g})/{edge:g}))"
           f"*(0.5 - 0.5*tanh((v(timer) - {stop:g})/{edge:g}))")

@@ -435,3 +435,21 @@ def test_standin_drives_the_filter_inputs(monkeypatch, tmp_path):
         assert any(line.startswith(f"R{signal} ") and line.split()[2] == signal for line in lines)
         assert f" {signal} " in instance
     assert not any(line.startswith("A") and line.endswith(" edge") for line in lines)
+
+
+def test_search_record_timer_has_a_dc_path(monkeypatch, tmp_path):
+    # Capture the deck of a search followed by a pd pulse
+    captured = {}
+
+    def run_deck(corner, name, body, control, temp=None):
+        captured["body"] = body
+        raise bench.BenchError("captured")
+
+    monkeypatch.setattr(bench, "run_deck", run_deck)
+    (tmp_path / "build/logic").mkdir(parents=True)
+    (tmp_path / "build/logic/ibf_trim_ctrl_wrap.vvp").write_text("")
+    corner = SimpleNamespace(vdd=1.2, name="tt", step=20e-6, folder=tmp_path, root=tmp_path)
+    with pytest.raises(bench.BenchError, match="captured"):
+        bench.startup_after_search(corner, "search", t_code=313)
+    timer = [line.split() for line in captured["body"].splitlines() if " timer " in f" {line} "]
+    assert any(fields[0].startswith("R") and "0" in fields[1:3] for fields in timer)

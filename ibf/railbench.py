@@ -509,14 +509,19 @@ def sequence_hold(gap):
     return run, hold
 
 
+def released_in_pd(name, cal_at):
+    """A run with rst_n released during pd, pd released at 100 us, and a cal at cal_at that starts a
+    search ending at code 9."""
+    run = Run(name, auto=1, pd=1)
+    run.pins["rst_n"].set(START, 1)
+    run.pins["pd"].set(100e-6, 0)
+    run.pulse("cal", cal_at, cal_at + 100e-6)
+    return run, run.search(cal_at + 2 * TCK, [31, 0, 16, 8, 12, 10], final=9)
+
+
 def sequence_fault():
     """Ignore a release of rst_n and a cal during pd; keep the code through a faulted search."""
-    start = START
-    run = Run("fault", auto=1, pd=1)
-    run.pins["rst_n"].set(start, 1)
-    run.pins["pd"].set(100e-6, 0)
-    run.pulse("cal", 200e-6, 300e-6)
-    first = run.search(200e-6 + 2 * TCK, [31, 0, 16, 8, 12, 10], final=9)
+    run, first = released_in_pd("fault", 200e-6)
     base = first.end
     run.pins["pd"].set(base + 50e-6, 1)
     run.pulse("cal", base + 100e-6, base + 150e-6)
@@ -604,12 +609,7 @@ def sequence_pd_search():
 
 def sequence_idle(gap):
     """Measure the idle current: rail down from the start (rst_n released in pd), then after a search."""
-    start = START
-    run = Run("idle", auto=1, pd=1)
-    run.pins["rst_n"].set(start, 1)
-    run.pins["pd"].set(100e-6, 0)
-    run.pulse("cal", 600e-6, 700e-6)
-    last = run.search(600e-6 + 2 * TCK, [31, 0, 16, 8, 12, 10], final=9)
+    run, last = released_in_pd("idle", 600e-6)
     # Wait until the load has pulled vddl below the logic's power-good level
     window = (last.end + gap, last.end + gap + 500e-6)
     run.stop = window[1] + 10e-6

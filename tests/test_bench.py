@@ -416,9 +416,8 @@ def test_check_log_fails_a_long_cosimulation_reversal():
         bench.check_log("Error: time reversal (0.0005->0.0004) in Icarus Shim VPI!\n", "deck")
 
 
-def test_standin_drives_the_filter_inputs(monkeypatch, tmp_path):
-    # Capture the deck of the start-up bench's release after a stand-in search
-    from ibf import railbench
+def capture_deck(monkeypatch):
+    """Make run_deck keep the deck's body and stop the bench there."""
     captured = {}
 
     def run_deck(corner, name, body, control, temp=None):
@@ -426,6 +425,13 @@ def test_standin_drives_the_filter_inputs(monkeypatch, tmp_path):
         raise bench.BenchError("captured")
 
     monkeypatch.setattr(bench, "run_deck", run_deck)
+    return captured
+
+
+def test_standin_drives_the_filter_inputs(monkeypatch, tmp_path):
+    # Capture the deck of the start-up bench's release after a stand-in search
+    from ibf import railbench
+    captured = capture_deck(monkeypatch)
     corner = SimpleNamespace(vdd=1.2, name="tt", step=20e-6, folder=tmp_path)
     with pytest.raises(bench.BenchError, match="captured"):
         bench.startup_after_standin(corner, "startup_search")
@@ -439,13 +445,7 @@ def test_standin_drives_the_filter_inputs(monkeypatch, tmp_path):
 
 def test_search_record_timer_has_a_dc_path(monkeypatch, tmp_path):
     # Capture the deck of a search followed by a pd pulse
-    captured = {}
-
-    def run_deck(corner, name, body, control, temp=None):
-        captured["body"] = body
-        raise bench.BenchError("captured")
-
-    monkeypatch.setattr(bench, "run_deck", run_deck)
+    captured = capture_deck(monkeypatch)
     (tmp_path / "build/logic").mkdir(parents=True)
     (tmp_path / "build/logic/ibf_trim_ctrl_wrap.vvp").write_text("")
     corner = SimpleNamespace(vdd=1.2, name="tt", step=20e-6, folder=tmp_path, root=tmp_path)

@@ -176,7 +176,7 @@ prints `signoff/pending`.
 | done, fault | out | 0 or vdd | search ended (1 while no search runs); the last search was out of range or saw a stuck comparator, and the previous code was kept |
 | clk | in | 32.768 kHz, 0 or vdd | the patch's clock, into the controller only |
 | t13 to t0 | in | 0 or vdd | target count T of the die, quarter clock cycles, from the production trim |
-| count13 to count0 | out | 0 or vdd | 4·a·b/(a + b) of the last measurement, read in test mode |
+| count13 to count0 | out | 0 or vddl | 4·a·b/(a + b) of the last measurement, read in test mode (the rail is up while cal is held) |
 | vdd, vss | supply | 1.1 to 1.3 V, 0 | one supply, 0 to 70 C |
 
 clk, t13 to t0 and count13 to count0 are pins of ibf_trim_ctrl, which runs on vddl. Between

@@ -285,8 +285,12 @@ shunt-bias branch for the four OTAs and the EEG range, the start-up trim run by 
 of the core drawn), worked it by hand against the built netlists. B1 came from reading the sign-off
 run of CI, B2 from running the crossings on a clean checkout, and C1 and the revised fix of A3 from a
 behavioural run of the search rules (an ideal oscillator per die, 40 dies, a controller written to
-the plan's rules). A1 to A5 and C1 belong to the start-up trim, which is not built yet: their test
-column names the run that will cover them, and holds no result until it exists.
+the plan's rules). A1 to A5 and C1 belong to the start-up trim, whose first part (the measurement,
+the controller, its rail and the whole circuit in ngspice) is built; their test column names the
+runs of that part, and says what part two (the controller's flow, the records over seeds and the
+datasheet) covers. *logic* is the controller's self-checking SystemVerilog bench around a
+behavioural oscillator (``signoff sim signoff/illbeatfilter.toml logic``); *records* is ``make
+records-autotrim`` (doc/records.rst).
 
 .. list-table::
    :header-rows: 1
@@ -306,8 +310,10 @@ column names the run that will cover them, and holds no result until it exists.
      - The production trim stores the die's own target count T at its code; the start-up search
        holds the die at its production cutoff. The figure with the design's nominal T is
        reported, not held to 4 %.
-     - Start-up trim, not built yet: the search at each corner's temperature with T stored at
-       27 C (a row), and the nominal-T search over seeds (a record).
+     - *logic*: over 44 behavioural dies with T stored at 27 C, the worst code sits 0.75 LSB from
+       the ideal and the worst cutoff 1.62 % off. *records*: the search on transistors at each
+       corner's temperature and supply, T stored by the test mode at 27 C (rows autotrim_fc,
+       recorded outside CI: 149.8, 151.2 and 151.8 Hz at tt, ss_cold and ff_hot, 0.14 to 1.21 % from 150 Hz and so inside the 2 % goal, codes 15, 27 and 6 after 170, 173 and 158 ms, no fault). The nominal-T search over seeds is part two.
    * - A2
      - A 32.768 kHz clock that runs all the time breaks the power budget, and the power bench
        cannot see it: about 0.7 nW a flop at 1.2 V, 41 to 62 nW for 60 to 90 flops, while
@@ -316,8 +322,12 @@ column names the run that will cover them, and holds no result until it exists.
      - One clock gate enabled only during a search; the logic's Liberty power at 1.2 V with its
        real activity is added to the power figure as a stated estimate; budgets of 21 nW in ECG
        and 9 nW in EEG leave room for it.
-     - *sign-off*: the budgets are project rows (power_ecg_budget, power_eeg) at tt. The logic's
-       estimate comes with the start-up trim, not built yet.
+     - *sign-off*: the budgets are project rows (power_ecg_budget, power_eeg) at tt. The
+       controller has one sky130_fd_sc_hd__dlclkp enabled only from a start until idle (rtl), and
+       outside a search its rail is cut (A6). The power bench prints the logic's power during a
+       search as an estimate apart from the transistors' figure, logic_search_est_nw = 101.9 nW
+       (146 flops at about 21 fJ a clock and 3.16 nW of Liberty leakage at tt_025C_1v80, scaled
+       to 1.2 V). The figure from the flow with real activity is part two.
    * - A3
      - A search at every pd release breaks the start-up row, and an eeg change during a search
        mixes counts of two ranges: done comes 0.17 to 0.5 s after the release, past the 50 ms
@@ -326,8 +336,11 @@ column names the run that will cover them, and holds no result until it exists.
      - high
      - A search starts on cal or rst_n, never on pd; the code register keeps its code through
        pd.
-     - Start-up trim, not built yet: the start-up row with auto = 1 after a completed search,
-       and bench sequences with pd during a search.
+     - *sign-off*: the start-up row runs with auto = 1 after a completed search of the controller
+       stand-in (the search goes through the always-on cells, pd rises 2 ms after done): settle
+       13.6 ms at tt, 18.7 ms at ss_cold and 8.4 ms at ff_hot, against 50 ms (the row's worst, 26.3 ms at ss_cold, is a power-on case). *records*: the same release after the controller's own search, row
+       autotrim_startup (13.7, 16.8 and 9.3 ms at tt, ss_cold and ff_hot). *logic*: cases pd_during_search, cal_during_pd and
+       reset_during_search; the rail bench's pd_search sequence (failures 0).
    * - A3, revised fix
      - As A3: a search that starts in ECG and sees eeg rise counts one half period in each
        range.
@@ -335,23 +348,26 @@ column names the run that will cover them, and holds no result until it exists.
      - The search always measures in ECG (the bias range is eeg and not trim_en), and its code
        serves both ranges, as the production code does; eeg needs no latch and restarts
        nothing.
-     - Start-up trim, not built yet: bench sequences with eeg raised and dropped during a
-       search, which must give the code of a search without them.
+     - *logic*: case eeg_during_search, eeg raised and dropped during a search, ends at the code
+       of the same search without them (failures 0). The rail bench's eeg_auto sequence moves the
+       range with eeg after done and holds it at ECG while trim_en is high.
    * - A4
      - A 1023-cycle time-out reports a working comparator as stuck: at ss_cold, code 0, a 1.8
        sigma offset stretches one half period to 1023 cycles, and unequal levels to about 2,050.
      - medium
      - 12-bit counters, a 4095-cycle time-out, and levels of 15 to 20 mV.
-     - Start-up trim, not built yet: the logic bench with the slowest legitimate half period and
-       a stuck comparator.
+     - *logic*: cases slowest_half_400 and half_near_4000 end without fault, stuck_low and
+       stuck_high_during_search end with fault after 4095 cycles (failures 0).
    * - A5
      - The start-up search over seeds cannot fit CI: about 0.2 s of simulated time and 26,000
        clock breakpoints a search, about 200 core-minutes for 60 seeds.
      - medium
      - CI runs the search at the three corners; the seeds, the EEG searches and the nominal-T
        figure are recorded make targets.
-     - Start-up trim, not built yet: CI wall time on a clean clone, and the recorded search over
-       seeds.
+     - Measured: a search on the whole transistor filter costs far more than the plan's estimate,
+       a search with its pd release took 64 to 75 CPU-minutes a corner on one core, after the tone trim and the test mode (some 16 more); the three corners side by side took 91 to 103 minutes, so the search at the three corners runs outside CI too (``make
+       records-autotrim``, pending row autotrim-ci); CI runs the logic bench and the always-on
+       cells' and trim blocks' own benches. The search over seeds is part two.
    * - B1
      - The planted capacitor slip read as unmeasured, not as failed: c3_on_cap2 moves fc by -17 %,
        the trim at ss_cold stopped as out of range, and the model bench printed nothing, so
@@ -389,5 +405,82 @@ column names the run that will cover them, and holds no result until it exists.
      - medium
      - T in quarter cycles on t[13:0], D = 4 a b - T (a + b), count[13:0] = 4 a b/(a + b)
        rounded.
-     - Start-up trim, not built yet: the logic bench over dies with stored T (worst code against
-       the ideal, worst cutoff).
+     - *logic*: 44 dies with T stored in quarter cycles: worst code 0.75 LSB from the ideal
+       (was 1.19), worst cutoff 1.62 % (was 2.24 %). The planted fault trim_ctrl_mid_carry (a
+       carry dropped from the bisection's middle) fails the logic_bench row.
+
+Fifth pass: the logic on its own rail
+-------------------------------------
+
+A6 was found by reading the kit's Liberty leakage. The plan's fix was then given, with the
+requirements and the whole plan, to one reviewer, whose findings are G1 to G5; they were worked
+by reading. *rail* is the always-on cells' transistor bench (``python3 -m ibf.railbench``, a
+sign-off bench at the three corners), which drives the cells from a scripted stand-in of the
+controller on the stand-in rail load; *autotrim* is the whole filter with the controller in
+d_cosim (*records*, outside CI).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 30 31
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result
+   * - A6
+     - The controller's leakage at 70 C passes the filter's own power: dfrtp_1 leaks 0.0117 nW at
+       tt_025C_1v80 and 3.69 nW at tt_100C_1v80; 80 to 150 flops and their gates come near 45 nW
+       at 70 C and 100 to 200 nW at ff 70 C, against 18.8 nW for the filter.
+     - high
+     - The logic runs on its own rail vddl, cut by a header PMOS outside a search; the code, the
+       request and the isolation stay on vdd in long-L cells; the logic is held in reset while
+       its rail rises.
+     - *rail*: the code held through a rail cycle and through pd at every corner (failures 0);
+       idle current of the cells 8.9 pA at tt, 1.0 pA at ss_cold and 1.04 nA at ff_hot (1.35 nW at 1.3 V; row rail_idle_budget at tt, 1250 pA), header off 0.058 pA at tt and 6.6 pA at ff_hot. The header is a
+       standard-threshold PMOS 100/1: an lvt one of that size leaks some 50 nA at ff_hot
+       (doc/notes). The flow's Liberty leakage is part two.
+   * - G1
+     - The range and the choice of b[4:0] live in the logic that is switched off: after a search a
+       later eeg leaves the filter in its range, and with auto = 0 every pin code leaves the DAC
+       at the latched code, so the production trim reads every die out of range.
+     - high
+     - The range gate and a 5-bit mux on auto, after the code latch, in long-L gates on vdd.
+     - *rail*: sequence eeg_auto, eeg raised after done moves the range, and auto = 0 after a
+       search passes b[4:0] to the DAC (failures 0 at every corner). *records*: the production
+       trim of each autotrim record runs with auto = 0 through these cells.
+   * - G2
+     - A code latch that follows every trial code keeps a wrong code after a failed search (a cal
+       during pd ends with fault and code 31 latched, +24 % at the next release).
+     - high
+     - The DAC takes trial codes only while the isolated trim_en is high; the code latch loads on
+       a strobe one clock after the final code, only without fault; a request is held off in pd.
+     - *rail*: sequence fault, a cal during pd requests nothing and a faulted search leaves the
+       previous code (failures 0 at every corner; plot trim_rail_fault.png, the sequence at tt in
+       the CI run). *logic*: case cal_during_pd.
+   * - G3
+     - No bit on vdd keeps fault: the header is cut within a few gate delays of done, before the
+       chip's next clock edge can read fault.
+     - high
+     - A fault bit on vdd, loaded with the code strobe and cleared at a new request; done is the
+       inverse of the request latch.
+     - *rail*: sequence fault reads fault = 1 with the rail down and clears it at the next
+       request. *logic*: the out-of-range and stuck cases. The controller's own faulted search
+       through the cells in ngspice is part two.
+   * - G4
+     - A clock buffered in long-L cells on vdd costs about 8 nW with no search running.
+     - medium
+     - clk goes straight into the logic.
+     - By construction: no cell on vdd takes clk (ibf_filter has no clock pin), so the power
+       bench's figure holds no clock load.
+   * - G5
+     - The ngspice run can't show G1 to G4: d_cosim has no supply, so its bridges drive valid
+       levels with the header off, and hand latches without a reset can start mid-rail.
+     - high
+     - The bench wraps the controller with a power-good input bridged from vddl; vddl carries
+       kit devices that match the logic's capacitance and leakage; both latches reset from
+       rst_n and every bench starts with rst_n low.
+     - *autotrim* and *rail* run the wrapper's behaviour (undefined outputs below power-good)
+       and the stand-in load (benches/ibf_logic_load.spice, 5 pF and 0.42 nA at tt 27 C). Every
+       whole-filter bench holds rst_n low, or releases it, from the start; the power bench reads
+       the cells at rest.

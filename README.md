@@ -73,8 +73,11 @@ Both are over CI's 30 minutes (signoff/pending). The start-up row now includes a
 search with auto = 1 (13.6 ms at tt, 18.7 ms at ss_cold, 8.4 ms at ff_hot).
 
 The start-up search itself, on the whole transistor filter with the controller in d_cosim, is a
-record outside CI (`make records-autotrim`, doc/records.rst), since one corner costs far more
-than CI's 30 minutes; signoff/pending says so. The EEG cutoff over 20 seeds at each corner is also
+record outside CI (`make records-autotrim`, doc/records.rst), since one corner costs 64 to 75
+CPU-minutes; signoff/pending says so. With T stored by the test mode at 27 C, the search at each
+corner's own temperature and supply ends at 149.8 Hz (tt), 151.2 Hz (ss_cold, 0 C) and 151.8 Hz
+(ff_hot, 70 C), inside 150 Hz ± 2 %, in 158 to 173 ms and without fault, where the production code
+alone drifts by up to 5 % over temperature. The EEG cutoff over 20 seeds at each corner is also
 a record outside CI (`make records-eeg`): 49.6 to 51.0 Hz against 48 to 52 Hz. The drawn OTA
 passes its own configuration, `signoff/ibf_ota.toml`, with SIGNOFF PASS: zero DRC errors in the
 kit's KLayout deck and in Magic, an LVS match of 45 devices and 7 ports, and 74.4 dB of gain at

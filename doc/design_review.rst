@@ -417,7 +417,8 @@ requirements and the whole plan, to one reviewer, whose findings are G1 to G5; t
 by reading. *rail* is the always-on cells' transistor bench (``python3 -m ibf.railbench``, a
 sign-off bench at the three corners), which drives the cells from a scripted stand-in of the
 controller on the stand-in rail load; *autotrim* is the whole filter with the controller in
-d_cosim (*records*, outside CI).
+d_cosim (*records*, outside CI). Both simulate the start-up trim's blocks as schematics; the rail
+bench's figures come from the CI run of commit 4e94973.
 
 .. list-table::
    :header-rows: 1

@@ -209,7 +209,8 @@ right after the tone trim, with the controller's test mode:
 ``ibf.trim.store_target`` checks a count before you store it: a count of 0, or one outside 4 to
 8190, means that the oscillator did not run at the trimmed code, and the die fails. The autotrim
 bench does the same in simulation (``ibf.autotrim.test_mode_count``). At tt it read T = 313 at
-code 15, where a·b/(a + b) is near 78 cycles.
+code 15, where a·b/(a + b) is near 78 cycles (``make records-autotrim``, doc/records.rst: extracted
+OTAs, every other block a schematic).
 
 Each count is one measurement of two half periods, so it carries about ±0.35 % of counting
 error. If your tester can wait, take the mean of several counts while cal stays high, and round

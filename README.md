@@ -73,7 +73,8 @@ Both are over CI's 30 minutes (signoff/pending). The start-up row now includes a
 search with auto = 1 (13.6 ms at tt, 18.7 ms at ss_cold, 8.4 ms at ff_hot).
 
 The start-up search itself, on the whole transistor filter with the controller in d_cosim, is a
-record outside CI (`make records-autotrim`, doc/records.rst), since one corner costs 64 to 75
+record outside CI (`make records-autotrim`, doc/records.rst, extracted OTAs and every other block
+a schematic), since one corner costs 64 to 75
 CPU-minutes; signoff/pending says so. With T stored by the test mode at 27 C, the search at each
 corner's own temperature and supply ends at 149.8 Hz (tt), 151.2 Hz (ss_cold, 0 C) and 151.8 Hz
 (ff_hot, 70 C), inside 150 Hz ± 2 %, in 158 to 173 ms and without fault, where the production code
@@ -198,7 +199,8 @@ Hold auto at 0 while you trim, so that b4 to b0 drive the DAC. Right after the t
 die's target count T with the controller's test mode (hold cal high at the trimmed code and read
 count13 to count0, doc/production_trim.rst) and store it. In the product you drive T on t13 to
 t0 and set auto to 1. Every release of rst_n, and every rising cal, then starts a search: about
-0.16 s at tt in the controller's SystemVerilog bench (5140 clock cycles), during which the
+0.16 s at tt in the controller's SystemVerilog bench around a behavioural oscillator (5140 clock
+cycles, CI run), during which the
 controller's rail is up. A search that finds the die out of range or the comparator stuck raises
 fault and keeps the previous code. A release of pd starts no search and keeps the code, so the
 filter settles as fast as after a production trim.

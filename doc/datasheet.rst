@@ -271,10 +271,10 @@ THD against amplitude
 .. image:: plots/thd_vs_amplitude.png
 
 A 10 Hz tone at code 16, tt, on the model fitted at tt and on transistors with the extracted OTA
-(*records*, section THD against amplitude). THD reaches 1 % at 119 mV on transistors and on the
-model; it is 0.026 % at 30 mV and 0.62 % at 100 mV on transistors. At the fs 1.3 V 70 C
-crossing, where the input pair has the least headroom, 30 mV reads 0.43 % (*Design review runs*,
-section THD at the fs crossing).
+(*records*, section THD against amplitude). On transistors THD is 0.026 % at 30 mV, 0.62 % at
+100 mV and 4.26 % at 200 mV, and it exceeds 1 % at 119 mV. The model reaches 1 % at 111.7 mV
+(model bench at tt, code 15). At the fs 1.3 V 70 C crossing, where the input pair has the least
+headroom, 30 mV reads 0.43 % (*Design review runs*, section THD at the fs crossing).
 
 Output noise density
 ~~~~~~~~~~~~~~~~~~~~
@@ -287,8 +287,7 @@ section Output noise density). Integrated from 0.5 to 150 Hz the output carries 
 on the model at the trimmed code: the rms input amplitude at 1 % THD over the model's output
 noise referred to the input. It reads 64.9 dB at tt (1 % THD at 111.7 mV, code 15), 64.7 dB at
 ss_cold (98.8 mV, code 23) and 64.4 dB at ff_hot (119.1 mV, code 8) in the model bench runs of
-*records*, against the 55 dB of the stretch row dynamic_range (*sign-off*). The bench's THD sweep
-is finer near 1 % than the record's, which puts 1 % at 119 mV at code 16.
+*records*, against the 55 dB of the stretch row dynamic_range (*sign-off*).
 
 ECG-like record
 ~~~~~~~~~~~~~~~

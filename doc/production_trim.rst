@@ -50,6 +50,13 @@ section Results).
    * - b4 to b0
      - 0 V or vdd; the bench drives them through 1 kOhm
      - The code under test, with b4 as the MSB.
+   * - auto
+     - 0 V
+     - So that b4 to b0 drive the DAC.
+   * - rst_n
+     - 0 V until the tone trim is done
+     - A release of rst_n with clk running starts a test-mode measurement, during which the
+       clamps hold V1 and V3 (about 47 ms at tt).
    * - pd
      - 0 V
      - The filter must run. Power-down holds V1 to V3 at vcm.

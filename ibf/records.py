@@ -150,11 +150,6 @@ def record_thd(corner):
                                 "transistors": {f"{a:g}": v for a, v in on_transistors.items()}})
     figures = {f"thd_model_{a:g}mv_pct": v for a, v in on_model.items()}
     figures.update({f"thd_transistor_{a:g}mv_pct": v for a, v in on_transistors.items()})
-    for name, values in (("model", on_model), ("transistor", on_transistors)):
-        try:
-            figures[f"thd_1pct_{name}_mv"] = modelbench.amplitude_at_thd(values)
-        except BenchError as error:
-            print(f"bench: {name}: {error}", flush=True)
     return figures
 
 

@@ -194,15 +194,14 @@ from the gain ratio of two tones (10 Hz and 150 Hz) at the codes it asks for, st
 0 and 31, reports a die out of range rather than clamping, and bisects to the nearest code. The
 output offset is not trimmed. You trim in ECG only: the same code gives 50 Hz in EEG.
 
-Hold auto and rst_n at 0 while you trim, so that b4 to b0 drive the DAC. Right after the tone
-trim, read the die's target count T with the controller's test mode (hold cal high at the trimmed
-code and read count13 to count0, doc/production_trim.rst) and store it. In the product you drive T on t13 to
-t0 and set auto to 1. Every release of rst_n, and every rising cal, then starts a search: about
-0.16 s at tt in the controller's SystemVerilog bench around a behavioural oscillator (5140 clock
-cycles, CI run), during which the
-controller's rail is up. A search that finds the die out of range or the comparator stuck raises
-fault and keeps the previous code. A release of pd starts no search and keeps the code, so the
-filter settles as fast as after a production trim.
+Hold auto and rst_n at 0 while you trim, so that b4 to b0 drive the DAC. Right after the tone trim,
+read the die's target count T with the controller's test mode (hold cal high at the trimmed code
+and read count13 to count0, doc/production_trim.rst) and store it. In the product you drive T on
+t13 to t0 and set auto to 1. Every release of rst_n, and every rising cal, then starts a search:
+about 0.16 s at tt in the controller's SystemVerilog bench around a behavioural oscillator (5140
+clock cycles, CI run), during which the controller's rail is up. A search that finds the die out of
+range or the comparator stuck raises fault and keeps the previous code. A release of pd starts no
+search and keeps the code, so the filter settles as fast as after a production trim.
 
 ## Layout of the project
 

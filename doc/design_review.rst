@@ -418,7 +418,7 @@ by reading. *rail* is the always-on cells' transistor bench (``python3 -m ibf.ra
 sign-off bench at the three corners), which drives the cells from a scripted stand-in of the
 controller on the stand-in rail load; *autotrim* is the whole filter with the controller in
 d_cosim (*records*, outside CI). Both simulate the start-up trim's blocks as schematics; the rail
-bench's figures come from the CI run of commit 9f38b5b.
+bench's figures come from the CI run of commit 30ded4f.
 
 .. list-table::
    :header-rows: 1

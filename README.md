@@ -58,7 +58,7 @@ ECG; its code serves both ranges.
 ## Results
 
 Every figure below comes from `signoff run signoff/illbeatfilter.toml` in `.ci/run` on a clean clone
-(commit 9f38b5b; the commit after it changes only documents). The four OTAs are simulated from the extracted layout of ibf_ota (capacitance only);
+(commit 30ded4f; the commits after it change only documents and pending). The four OTAs are simulated from the extracted layout of ibf_ota (capacitance only);
 the trim DAC, the bias block, the capacitor arrays, the start-up trim's blocks and the filter's
 wiring stay schematics with junction areas and estimated wire loads. signoff's own table labels
 such a run "on the schematic", since not every block is drawn; the status column below says "with
@@ -66,9 +66,9 @@ extracted OTAs" instead. The corners are tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C, 
 ff_hot (1.3 V, 70 C, caps low); mismatch rows take 20 fixed seeds at each corner. Every row is
 met, the specification's and the project's own (marked "project row": the EEG range, the power
 budgets and the start-up trim's blocks and controller), the Verilog-A model's among them, and
-every planted fault is caught (4 of 4). The run ends SIGNOFF PASS. It took 39 minutes on 8 otherwise idle cores,
-over CI's 30 minutes (signoff/pending); two earlier runs of this work, beside the start-up
-search's record, read the same figures. The start-up row now includes a release of pd after a completed
+every planted fault is caught (4 of 4). The run ends SIGNOFF PASS. It took 77 minutes on 8 otherwise idle cores,
+over CI's 30 minutes (signoff/pending); the run of 9f38b5b took 39 minutes in an earlier session,
+where ngspice read a deck faster, and read the same figures. The start-up row now includes a release of pd after a completed
 search with auto = 1 (13.6 ms at tt, 18.7 ms at ss_cold, 8.4 ms at ff_hot).
 
 The start-up search itself, on the whole transistor filter with the controller in d_cosim, is a

@@ -12,4 +12,5 @@ whole-filter transients in a row, and the function command a tone trim of some t
 then the function transient, each beside seven other commands.
 
 **Fix.** The startup and function benches get `minutes = 60` in the sign-off configuration, as the
-rail bench has. No limit, bench or deck changes; the CI time stays on pending row ci-time.
+rail bench has. No limit, bench or deck changes. `.ci/run` on a clean clone of 30ded4f then
+ended SIGNOFF PASS in 77 minutes, `spec` taking 63; the CI time stays on pending row ci-time.

@@ -1,4 +1,4 @@
-# Start-up and function commands pass signoff's 30 minutes on a slower machine
+# Start-up and function commands run past signoff's 30 minutes when ngspice reads decks slower
 
 **Failure.** `.ci/run` on a clean clone of d3e3859 ended with SIGNOFF FAIL: the startup command at
 tt and ss_cold and the function command at ss_cold had not finished after signoff's 30 minutes a
